@@ -1,0 +1,125 @@
+"""Pieces of the converter's ngspice decks, shared by the benches that simulate the whole adc.
+
+Every source reaches the circuit through a real impedance: 50 ohm and 0.5 ns edges for the input
+and clock, 10 ohm for refp and refn, 1 ohm for the supplies.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import MeasurementError
+from .trim import code_parameter_expression
+
+ROOT = Path(__file__).resolve().parents[2]
+PERIOD = 100e-9
+VREF = 0.4
+REFP, REFN, VCM = 0.8, 0.4, 0.6
+TRIM_BITS = 6
+DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["f2", "f1", "f0"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def header(title):
+    """For a command bench: title, the corner's models and parameters, the cells, and the levels above them."""
+    return [
+        title,
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'spice' / 'pair.spice'}",
+        f".include {ROOT / 'spice' / 'adc.spice'}",
+    ]
+
+
+def levels(title):
+    """For a plain deck, to which signoff adds the models, parameters and cells."""
+    return [title, ".include spice/pair.spice", ".include spice/adc.spice"]
+
+
+def supplies():
+    return [
+        "vsupply_a vdda_source 0 {vdd}",
+        "rsupply_a vdda_source vdda 1",
+        "vsupply_d vddd_source 0 {vddd}",
+        "rsupply_d vddd_source vddd 1",
+        f"vref_p refp_source 0 {REFP}",
+        "rref_p refp_source refp 10",
+        f"vref_n refn_source 0 {REFN}",
+        "rref_n refn_source refn 10",
+    ]
+
+
+def clock(node="clk", delay=0.0):
+    return [
+        f"vclock {node}_source 0 pulse(0 {{vddd}} {delay:g} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:g} {PERIOD:g})",
+        f"rclock {node}_source {node} 50",
+    ]
+
+
+def level_input(levels, change_at):
+    """Differential input stepping to each level (volts, differential) once a period, through 50 ohm per side."""
+    points_p, points_n = [], []
+    previous = 0.0
+    for index, level in enumerate(levels):
+        moment = change_at + index * PERIOD
+        points_p += [f"{moment:.9g} {VCM + previous / 2:.6f}", f"{moment + 0.5e-9:.9g} {VCM + level / 2:.6f}"]
+        points_n += [f"{moment:.9g} {VCM - previous / 2:.6f}", f"{moment + 0.5e-9:.9g} {VCM - level / 2:.6f}"]
+        previous = level
+    return [
+        "vinput_p vinp_source 0 pwl(0 %.6f %s)" % (VCM, " ".join(points_p)),
+        "vinput_n vinn_source 0 pwl(0 %.6f %s)" % (VCM, " ".join(points_n)),
+        "rinput_p vinp_source vinp 50",
+        "rinput_n vinn_source vinn 50",
+    ]
+
+
+def sine_input(amplitude_parameter, frequency, delay):
+    """Differential sine about VCM, amplitude per side set by a parameter, through 50 ohm per side."""
+    return [
+        f"vinput_p vinp_source 0 sin({VCM} {{{amplitude_parameter}}} {frequency:.9g} {delay:.9g})",
+        f"vinput_n vinn_source 0 sin({VCM} {{-{amplitude_parameter}}} {frequency:.9g} {delay:.9g})",
+        "rinput_p vinp_source vinp 50",
+        "rinput_n vinn_source vinn 50",
+    ]
+
+
+def trim_sources(ota, parameter, start=32):
+    lines = [f".param {parameter} = {start}"]
+    for bit in range(TRIM_BITS):
+        lines.append(f"vtrim{ota}_{bit} t{ota}_{bit} 0 {{{code_parameter_expression(parameter, bit)}}}")
+    return lines
+
+
+def adc_instance(load="10f"):
+    """The adc with every decision loaded as by the correction logic's input register and its wire."""
+    trims = " ".join(f"t{ota}_{bit}" for ota in (1, 2, 3) for bit in range(TRIM_BITS - 1, -1, -1))
+    lines = [f"xadc vinp vinn clk rst_en refp refn {trims} {' '.join(DECISIONS)} vdda vddd 0 adc"]
+    lines += [f"cload_{name} {name} 0 {load}" for name in DECISIONS]
+    return lines
+
+
+FAILURE = re.compile(r"(error|timestep too small|singular matrix|aborted|failed|cannot|could not)", re.IGNORECASE)
+
+
+def run_ngspice(deck_text, folder, name, minutes=40):
+    """Run one deck in batch mode; any error line or a non-zero exit fails the measurement."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice did not finish {name} within {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    if done.returncode or bad:
+        raise MeasurementError(f"ngspice failed on {name}: " + "; ".join(bad[:5] or [f"exit {done.returncode}"]))
+    return done.stdout
