@@ -1,10 +1,17 @@
 #!/usr/bin/env python3
 """Whole converter on transistors: offset-trim search, then 128 cycles of one period of a sine at
-0.95 of full scale, decisions captured at the rising clk edge and corrected in Icarus."""
+0.95 of full scale, decisions captured at the rising clk edge and corrected in Icarus.
+
+The 128 samples are simulated as four segments of 32 in parallel processes. Every process has
+the same netlist and seed, so the same mismatch draw, and takes the trim codes that the search
+found on that draw. Each segment starts two cycles early at its own phase of the sine.
+"""
 
 import json
 import os
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,113 +21,144 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from pairshare import MeasurementError  # noqa: E402
 from pairshare import deck  # noqa: E402
 from pairshare.codes import capture, code_error, ideal_code  # noqa: E402
-from pairshare.replay import LATENCY, replay  # noqa: E402
-from pairshare.trim import sar_control  # noqa: E402
+from pairshare.replay import FLASH_EDGE, LATENCY, replay  # noqa: E402
+from pairshare.trim import linear_control  # noqa: E402
 from pairshare.waveform import crossings, read_raw, value_at  # noqa: E402
 
-SAMPLES = 128
-WARMUP = 4
+SAMPLES, SEGMENTS, WARMUP = 128, 4, 2
 AMPLITUDE = 0.95 * deck.VREF / 2
 SETUP, HOLD = 0.3e-9, 0.2e-9
-TRIM_RUN, TRIM_AT = "tran 0.2n 300n", "299n"
-STEP = "0.2n"
+OPTIONS = ".option klu rshunt=1e10 reltol=1e-4 trtol=20 method=gear"
+SAVED = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
 
 
-def build():
+def fixture(title, amplitude, phase, codes=None):
+    lines = deck.header(title) + [OPTIONS]
+    # the first rising edge comes 2 ns in, so that its setup window lies inside the record
+    lines += deck.supplies() + deck.clock(delay=2e-9)
     frequency = 1 / (SAMPLES * deck.PERIOD)
-    cycles = WARMUP + SAMPLES + LATENCY + 2
-    stop = cycles * deck.PERIOD
-    lines = deck.header("converter: whole adc on transistors")
-    lines += deck.supplies() + deck.clock()
-    lines += [".param amplitude = 0"]
-    lines += deck.sine_input("amplitude", frequency, WARMUP * deck.PERIOD)
+    lines += [f".param amplitude = {amplitude}"]
+    lines += [line.replace(f"{frequency:.9g} 0)", f"{frequency:.9g} 0 0 {phase:.6f})")
+              for line in deck.sine_input("amplitude", frequency, 0)]
     lines += ["vrst_en rst_en 0 {vddd}"]
     for ota in (1, 2, 3):
-        lines += deck.trim_sources(ota, f"trim{ota}")
+        lines += deck.trim_sources(ota, f"trim{ota}", 32 if codes is None else codes[ota])
     lines += deck.adc_instance()
+    return lines
 
-    # the trim search reads each OTA's summing-node difference at the end of stage A's amplify phase
+
+def trim_deck():
+    """One cycle at zero input per trial; each OTA's summing-node difference at the end of stage A's amplify phase."""
     searches = [(f"trim{ota}", f"v(xadc.xpair{ota}.xcore.sump)-v(xadc.xpair{ota}.xcore.sumn)") for ota in (1, 2, 3)]
-    saved = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
-    start, end = WARMUP * deck.PERIOD, (WARMUP + SAMPLES) * deck.PERIOD
+    lines = fixture("converter trim search", 0, 0)
+    lines += [".control", "save " + " ".join(f"v(xadc.xpair{ota}.xcore.sump) v(xadc.xpair{ota}.xcore.sumn)" for ota in (1, 2, 3))]
+    # three cycles, so that the common-mode loops and the stages ahead of OTAs 2 and 3 have settled
+    lines += linear_control(searches, "tran 1n 300n", "299n").rstrip().splitlines()
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def segment_deck(index, codes):
+    supply, digital = deck.environment("SIGNOFF_VDD"), deck.environment("SIGNOFF_VDDD")
+    count = SAMPLES // SEGMENTS
+    first = index * count - WARMUP
+    # the segment starts `first` samples into the sine
+    phase = 360.0 * first / SAMPLES
+    stop = (WARMUP + count + FLASH_EDGE) * deck.PERIOD + 4e-9
+    start, end = WARMUP * deck.PERIOD + 2e-9, (WARMUP + count) * deck.PERIOD + 2e-9
+    lines = fixture(f"converter segment {index}", AMPLITUDE, phase, codes)
     lines += [
         ".control",
         "set filetype=binary",
-        "save " + " ".join(f"v(xadc.xpair{ota}.xcore.sump) v(xadc.xpair{ota}.xcore.sumn)" for ota in (1, 2, 3)),
-        sar_control(searches, TRIM_RUN, TRIM_AT).rstrip(),
-        "save " + " ".join(saved) + " i(vsupply_a) i(vsupply_d) i(vref_p) i(vref_n)",
-        f"alterparam amplitude = {AMPLITUDE}",
-        "reset",
-        f"tran {STEP} {stop:.9g}",
+        "save " + " ".join(SAVED) + " i(vsupply_a) i(vsupply_d) i(vref_p) i(vref_n)",
+        f"tran 1n {stop:.9g}",
         f"meas tran supply_a avg i(vsupply_a) from={start:.9g} to={end:.9g}",
         f"meas tran supply_d avg i(vsupply_d) from={start:.9g} to={end:.9g}",
         f"meas tran reference_p avg i(vref_p) from={start:.9g} to={end:.9g}",
         f"meas tran reference_n avg i(vref_n) from={start:.9g} to={end:.9g}",
-        "let power = -(vdd*supply_a + vddd*supply_d + 0.8*reference_p + 0.4*reference_n)",
+        f"let power = -({supply}*supply_a + {digital}*supply_d + {deck.REFP}*reference_p + {deck.REFN}*reference_n)",
         'echo "power_watt $&power"',
-        "write converter.raw " + " ".join(saved),
+        f"write segment{index}.raw " + " ".join(SAVED),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
 
 
-def parameter(text, name):
+def printed(text, name):
     for line in text.splitlines():
         if line.startswith(name):
             return float(line.split()[-1])
     raise MeasurementError(f"ngspice printed no {name}")
 
 
-def main():
-    folder = Path(deck.environment("SIGNOFF_DIR"))
-    vddd = float(deck.environment("SIGNOFF_VDDD"))
-    text, stop = build()
-    out = deck.run_ngspice(text, folder, "converter", minutes=int(os.environ.get("CONVERTER_MINUTES", "45")))
-    codes_found = {ota: parameter(out, f"trim trim{ota} code") for ota in (1, 2, 3)}
-
-    vectors = read_raw(folder / "converter.raw")
+def decode(folder, index, stop, vddd):
+    """Codes and ideal codes of one segment's samples."""
+    vectors = read_raw(folder / f"segment{index}.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
-        raise MeasurementError(f"the run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        raise MeasurementError(f"segment {index} stopped at {time[-1]:.4g} s of {stop:.4g} s")
     edges = crossings(time, vectors["v(clk)"], vddd / 2, "rise")
     sampling = crossings(time, vectors["v(xadc.p1e)"], vddd / 2, "fall")
+    sampling = sampling[sampling > edges[0]]
+    count = min(len(edges), len(sampling))
+    if np.any(sampling[:count] <= edges[:count]) or np.any(sampling[: count - 1] >= edges[1:count]):
+        raise MeasurementError(f"segment {index}: p1e edges do not interleave with the rising clk edges")
+    voltage = value_at(time, vectors["v(vinp)"] - vectors["v(vinn)"], sampling[:count])
 
-    # sample n: the stage-1 sampling instant that follows rising edge n
-    first = np.searchsorted(sampling, edges[0])
-    sampling = sampling[first:]
-    count = min(len(sampling), len(edges))
-    edges, sampling = edges[:count], sampling[:count]
-    if np.any(sampling <= edges) or np.any(sampling[:-1] >= edges[1:]):
-        raise MeasurementError("the p1e edges do not interleave with the rising clk edges")
-    voltage = value_at(time, vectors["v(vinp)"] - vectors["v(vinn)"], sampling)
-
+    edges = edges[edges < time[-1] - HOLD]
     signals = {name: vectors[f"v({name})"] for name in deck.DECISIONS}
     bits, violations = capture(time, signals, edges, vddd / 2, SETUP, HOLD)
     if violations:
         for name, edge, moment in violations[:10]:
-            print(f"capture violation: {name} moves at {moment * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")
-        raise MeasurementError(f"{len(violations)} decisions move inside the {SETUP * 1e9} ns setup / {HOLD * 1e9} ns hold window")
+            print(f"capture violation: segment {index}, {name} moves at {moment * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")
+        raise MeasurementError(f"{len(violations)} decisions move inside the setup and hold window")
 
     high = np.column_stack([bits[f"d{stage}h"] for stage in range(1, 7)])
     low = np.column_stack([bits[f"d{stage}l"] for stage in range(1, 7)])
     flash = np.column_stack([bits[name] for name in ("f2", "f1", "f0")])
-    codes = replay(high, low, flash, folder / "replay")
+    pad = np.zeros((2, 6), int)
+    codes = replay(np.r_[high, pad], np.r_[low, pad], np.r_[flash, np.zeros((2, 3), int)], folder / f"replay{index}")
 
-    window = np.arange(WARMUP, WARMUP + SAMPLES)
-    if window[-1] + LATENCY >= len(codes):
-        raise MeasurementError("the record ends before the last code")
-    measured = codes[window + LATENCY]
-    ideal = ideal_code(voltage[window], deck.VREF)
+    local = np.arange(WARMUP, WARMUP + SAMPLES // SEGMENTS)
+    if local[-1] + LATENCY >= len(codes) or local[-1] >= len(voltage):
+        raise MeasurementError(f"segment {index} ends before its last code")
+    return codes[local + LATENCY], ideal_code(voltage[local], deck.VREF), voltage[local]
+
+
+def main():
+    folder = Path(deck.environment("SIGNOFF_DIR"))
+    vddd = float(deck.environment("SIGNOFF_VDDD"))
+    minutes = int(os.environ.get("CONVERTER_MINUTES", "100"))
+
+    # only a run that draws mismatch needs the search; the nominal circuit is balanced to about 0.1 mV at mid code
+    if os.environ.get("SIGNOFF_SEED"):
+        out = deck.run_ngspice(trim_deck(), folder, "trim", minutes=minutes)
+        codes_found = {ota: int(printed(out, f"trim trim{ota} code")) for ota in (1, 2, 3)}
+    else:
+        codes_found = {ota: 32 for ota in (1, 2, 3)}
+
+    decks = [segment_deck(index, codes_found) for index in range(SEGMENTS)]
+    with ThreadPoolExecutor(SEGMENTS) as pool:
+        logs = list(pool.map(lambda item: deck.run_ngspice(item[1][0], folder, f"segment{item[0]}", minutes=minutes),
+                             enumerate(decks)))
+    power = float(np.mean([printed(text, "power_watt") for text in logs]))
+
+    measured, ideal, voltage = [], [], []
+    for index, (_, stop) in enumerate(decks):
+        codes, wanted, inputs = decode(folder, index, stop, vddd)
+        measured.append(codes)
+        ideal.append(wanted)
+        voltage.append(inputs)
+    measured, ideal, voltage = np.concatenate(measured), np.concatenate(ideal), np.concatenate(voltage)
     error = code_error(measured, ideal)
-    power = parameter(out, "power_watt")
 
     (folder / "converter.json").write_text(json.dumps({
-        "input_v": voltage[window].tolist(), "codes": measured.tolist(), "ideal": ideal.tolist(),
+        "input_v": voltage.tolist(), "codes": measured.tolist(), "ideal": ideal.tolist(),
         "trim_codes": codes_found, "power_w": power}))
-    print("note: trim codes " + " ".join(f"ota{ota}={int(code)}" for ota, code in codes_found.items()))
+    print("note: trim codes " + " ".join(f"ota{ota}={code}" for ota, code in codes_found.items()))
     worst = int(np.argmax(np.abs(measured - ideal)))
-    print(f"note: worst code error at sample {worst}: code {measured[worst]}, ideal {ideal[worst]}, input {voltage[window][worst] * 1e3:.2f} mV")
+    print(f"note: worst code error at sample {worst}: code {measured[worst]}, ideal {ideal[worst]}, input {voltage[worst] * 1e3:.2f} mV")
     print(f"code_error_lsb = {error}")
     print(f"power_mw = {power * 1e3:.4f}")
 
@@ -128,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasurementError as problem:
+    except (MeasurementError, subprocess.SubprocessError) as problem:
         print(f"converter: {problem}")
         sys.exit(1)

@@ -32,10 +32,11 @@ First review
      - The shared OTA's offset (about 2 mV, 1 sigma) reaches the stage-1 residue times 2.5 and moves
        the codes by about 1 LSB.
      - serious
-     - 6-bit offset trim per OTA, searched inside each run and sample on the summing-node
-       difference at the end of stage A's amplify phase.
-     - tests/test_trim_and_waveform.py (planted 5 mV offset); residue row with 4 samples at
-       ss_cold; codes_typical with 2 samples
+     - 6-bit offset trim per OTA, searched inside each run and sample: two runs read each OTA's
+       summing-node difference at the end of stage A's amplify phase at codes 24 and 40, and the
+       code of its zero is set.
+     - tests/test_trim_and_waveform.py (planted 5 mV offset, both searches); residue row with 4
+       samples at ss_cold; codes_typical with 2 samples
    * - 3
      - rst shorts the OTA outputs while the comparators that read them are still deciding, so a
        comparator can see its input reverse.
@@ -80,7 +81,11 @@ First review
    * - 9
      - The CI budget did not close.
      - serious
-     - Three corners in CI, crossings outside CI, the model skipped in seeded converter runs.
+     - Three corners in CI, crossings outside CI, the model skipped in seeded converter runs. The
+       budget still does not close: the whole converter costs about 30 s of CPU time per clock
+       cycle, so its 128 samples run as four parallel segments, the pair benches use pair 1 with
+       the next stage only, and the psrr bench reads 10 residues (one tone period) where the plan
+       had 80.
      - the CPU times in the README's result table
    * - 10
      - 60 dB with a feedback factor of 0.4 costs 0.125 % of span at the swing edges.

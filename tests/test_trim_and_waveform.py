@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from pairshare import MeasurementError
-from pairshare.trim import code_parameter_expression, sar_control
+from pairshare.trim import code_parameter_expression, linear_control, sar_control
 from pairshare.waveform import crossings, read_raw, value_at
 
 pytestmark = pytest.mark.skipif(False, reason="")
@@ -16,7 +16,7 @@ def ngspice():
         pytest.fail("ngspice is not installed")
     return path
 
-def planted_offset_deck(offsets):
+def planted_offset_deck(offsets, search=sar_control, bow=0.0):
     """A deck whose 'amplifiers' have planted input offsets, removed by the trim code in 0.25 mV steps."""
     lines = ["planted trim offsets", ".param vdd = 1.2"]
     for index, offset in enumerate(offsets):
@@ -27,11 +27,12 @@ def planted_offset_deck(offsets):
             lines.append(f"v{name}_{bit} {name}_{bit} 0 {{{code_parameter_expression(name, bit)}}}")
             bits.append(f"{2 ** bit}*v({name}_{bit})/1.2")
         code = " + ".join(bits)
-        lines.append(f"b{name} error{index} 0 v = {-offset} + ({code} - 31.5)*0.25e-3")
+        lines.append(f"b{name} error{index} 0 v = {-offset} + ({code} - 31.5)*0.25e-3 + {bow}*({code} - 31.5)^2")
         lines.append(f"r{name} error{index} 0 1k")
     lines.append(".control")
     searches = [(f"trim{index}", f"v(error{index})") for index in range(len(offsets))]
-    lines.append(sar_control(searches, "tran 1n 10n", "5n"))
+    lines.append(search(searches, "tran 1n 10n", "5n"))
+    lines.append("tran 1n 10n")
     for index in range(len(offsets)):
         lines.append(f"meas tran final{index} find v(error{index}) at=5n")
         lines.append(f'echo "residual{index} = $&final{index}"')
@@ -97,3 +98,25 @@ def test_raw_reader_rejects_garbage(tmp_path):
         read_raw(path)
     with pytest.raises(MeasurementError):
         crossings([0.0], [1.0], 0.5)
+
+
+def test_linear_search_removes_planted_offsets_in_both_orders(tmp_path):
+    out = run_deck(tmp_path, planted_offset_deck([5.1e-3, -3.1e-3], linear_control))
+    assert int(float(out.split("trim trim0 code")[1].split()[0])) == 52
+    assert int(float(out.split("trim trim1 code")[1].split()[0])) == 19
+    out = run_deck(tmp_path, planted_offset_deck([-3.1e-3, 5.1e-3], linear_control))
+    assert int(float(out.split("trim trim0 code")[1].split()[0])) == 19
+    assert int(float(out.split("trim trim1 code")[1].split()[0])) == 52
+
+
+def test_linear_search_lands_within_a_step_on_a_bowed_trim(tmp_path):
+    out = run_deck(tmp_path, planted_offset_deck([5e-3], linear_control, bow=2e-7))
+    residual = float(out.split("residual0 =")[1].split()[0])
+    assert abs(residual) <= 0.25e-3
+
+
+def test_linear_search_clamps_and_refuses_a_falling_error(tmp_path):
+    out = run_deck(tmp_path, planted_offset_deck([12e-3], linear_control))
+    assert int(float(out.split("trim trim0 code")[1].split()[0])) == 63
+    with pytest.raises(MeasurementError):
+        linear_control([("a", "v(x)")], "tran 1n 10n", "5n", low=40, high=24)

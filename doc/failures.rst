@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that the design now
+carries. Figures come from schematic simulations at the corner named.
+
+OTA gain with one NMOS cascode
+   A folding sink with a single NMOS cascode gave only 46 to 58 dB at tt. The lv NMOS has an
+   intrinsic gain of about 20 to 30 even at 2 um length. The fold now carries two NMOS cascodes,
+   and the PMOS load sources were widened out of triode.
+
+Mirror and trim copies from unequal fingers
+   The PMOS tail copied 36 uA instead of 50 uA, the trim MSB was 9 % low and the trim was not
+   monotonic. Narrow devices have a different threshold from wide ones. Mirrors and the trim DAC
+   are now built from fingers of equal width.
+
+Trim direction
+   Extra current into one folding node starves that side's cascode and raises the opposite
+   output, so the first trim moved the output the wrong way. A set bit now steers its current
+   into foldp, and a higher code raises outp.
+
+CMFB reference off by 60 mV
+   The load current left by the sinks after the tail was only 4.5 uA, and the common-mode
+   replica missed by 60 mV. The sinks went to nine fingers, and the replica is now built from
+   one-ninth copies of a sink, half the tail and a cascoded load (16 mV error at tt).
+
+Transmission gates too weak at tt
+   2 um / 4 um transmission gates measured 2.35 kohm at 0.6 V at tt. They are now 3 um / 6 um
+   (1.49 kohm at most). At ss_cold they still reach 10 to 12 kohm near mid-rail, which is listed
+   as open.
+
+Comparator threshold moved by common-mode kick
+   With one tail shared by the input and reference pairs, the common-mode kick through a 1 kohm
+   source moved the threshold by more than 10 mV, because the two pairs run at different gm near
+   the threshold. Each pair now has its own clocked tail.
+
+SR latch loading the StrongARM
+   A NAND SR latch driven straight from the StrongARM's nodes loaded them differently in each
+   state and gave wrong decisions at 10 mV. Inverters now buffer both latch nodes into a NOR SR
+   latch.
+
+Kickback at the flash's outer thresholds
+   Through a 1 kohm source, three comparators kicking together moved the plus and minus Vref/2
+   thresholds outward, to about 0.21 V with 200 fF at the source (2 wrong decisions in the tt
+   ramp). This is open; the converter run shows its effect with the real OTA and ladder.
+
+Start-up device could not release
+   The first start-up device of bias_gen could not pull its node below 0.29 V, so the kick
+   stayed partly on and set the current. The release device is now a double copy of the core
+   NMOS, and the pull-up is a 0.15 um / 30 um device.
+
+bias_gen starts without its start-up branch at tt and ff_hot
+   The weak-inversion 8:1 pair has a loop gain above one below threshold, so leakage alone
+   starts the generator at tt (1.1 us) and at ff_hot. It stays off only at ss_cold. The planted
+   fault that removes the branch is therefore caught at ss_cold alone.
+
+Phase generator too slow to simulate
+   The first phase_gen took its 0.5, 1.0, 3.0 and 0.5 ns steps from sixteen delay cells, which
+   switch 64 internal nodes on every clock edge. Together with everything else the whole
+   converter then needed about 40 s of CPU time per clock cycle. The steps are now four rppd and
+   cap_cmim sections, each followed by two inverters, which cut the Newton iterations by about a
+   fifth. At ss_cold rst is 4.7 to 5.0 ns and the net amplify time 42.1 ns, both inside their limits.
+
+Transient stopped at the third rst edge
+   With reltol 3e-4, trtol 20 and the gear method limited to second order, or with reltol 1e-3,
+   the converter deck stopped with 'timestep too small' at vdda 2 ns after the third rising clk
+   edge. With the gear method at its default order and reltol 3e-4 it runs. The converter
+   command bench uses that setting, and the decks that measure gamma keep reltol 1e-4.
+
+Operating points that did not converge
+   With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that
+   only capacitors reach, such as the boost capacitor's top and the capacitors' bottom plates
+   between phases). A 10 Gohm shunt (at most 60 pA at 0.6 V, 0.03 mV on 100 fF over a half
+   period) lets gmin stepping finish. The stability bench keeps 10 Tohm, ten times above its
+   1 Tohm setters.

@@ -1,0 +1,91 @@
+# FirstPairShare
+
+FirstPairShare is an 8-bit, 10 MS/s pipelined ADC on IHP SG13G2, built from 1.2 V sg13_lv
+devices for the baseband of a low-power radio receiver. Six 1.5-bit stages and a 2-bit flash
+convert a 0.8 V peak-to-peak differential input. Consecutive stages are grouped in three
+identical pairs, and each pair shares one folded-cascode OTA. The OTA input carries a parasitic
+Cp that would otherwise carry each residue into the next amplify phase, a memory error of about
+gamma = 2 (Cp/Cf)/A. A short reset phase (rst) between the two stages of a pair shorts the OTA
+inputs together and to vcmi and shorts the OTA outputs together, so every amplify phase starts
+from a cleared summing node and cleared load capacitors. rst is in every circuit of this design
+and is held on by rst_en.
+
+```
+            +------- pair 1 -------+   +- pair 2 -+   +- pair 3 -+
+vinp,vinn ->| stage 1 -> stage 2   |-->| st3 -> 4 |-->| st5 -> 6 |--> flash (2 b, dummy stage load)
+            |  OTA 1, rst, trim    |   |  OTA 2   |   |  OTA 3   |      |
+            +----------------------+   +----------+   +----------+      |
+                d1        d2              d3   d4        d5   d6        f
+                +---------+---------------+----+---------+----+---------+
+                                     v
+                   correction (SystemVerilog): deskew, shift and add --> code[7:0]
+
+clk -> phase_gen -> p1 p1e p2 p2e amp1 amp2 rst (and complements), ca cb
+refp, refn -> ref_ladder -> thresholds, vcmo          bias_gen -> ibias1..3, vcmi
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Operation
+
+clk high is the p1 half. Stage A of each pair samples in p1 (p1e opens the top plates first) and
+amplifies in amp2; stage B samples the OTA output in p2 and amplifies in amp1. The comparators
+that read a stage input are clocked one gate after the falling edge of p1e (ca) or p2e (cb).
+1.5 ns after that edge rst rises for 3 ns, and the sampling phases of the stage that uses the
+OTA next rise with it, so the output short also clears that stage's capacitors. The amplify
+phase starts 0.5 ns after rst ends.
+
+| Interval at tt (phase_gen bench on the schematic) | Value | Limit |
+|---|---|---|
+| p1e, p2e ahead of p1, p2 | 0.64 ns | at least 0.2 ns |
+| comparator clock to rst | 2.0 ns | at least the comparator's commit time (0.46 ns at 10 mV) |
+| rst | 3.4 to 3.6 ns | 1.5 to 6 ns |
+| rst to amplify | 0.56 ns | at least 0.2 ns |
+| net amplify time | 44.4 ns | at least 41 ns |
+
+The correction logic captures every raw decision on the rising clk edge. Stages 2, 4 and 6
+decide about 1 ns after that edge and are captured one cycle later, so stages 1 to 6 and the
+flash are delayed by 3, 2, 2, 1, 1, 0 and 0 cycles after capture. The code of a sample is
+registered 5 rising edges after the edge that precedes its sampling instant.
+
+Each OTA has a 6-bit offset trim from static pins (trim5 is the MSB, code 32 is near zero). A
+calibration of the system finds the codes at power-up. The comparator offsets are not trimmed
+and are absorbed by the redundancy.
+
+## Ports of adc
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.6 V common mode, 0.8 V peak-to-peak differential full scale |
+| clk | in | 10 MHz, 50 % clock |
+| rst_en | in | high enables the summing-node reset (held high in every row) |
+| refp, refn | in | 0.8 V and 0.4 V reference |
+| t1_5 .. t1_0, t2_*, t3_* | in | offset trim codes of OTAs 1 to 3 |
+| d1h d1l .. d6h d6l | out | raw decisions of stages 1 to 6 (above +Vref/4, above -Vref/4) |
+| f2 f1 f0 | out | flash decisions (thermometer) |
+| vdda, vddd, vss | supply | analog and digital supplies (1.08 to 1.32 V) and ground |
+
+## Building and checking
+
+The project needs the sign-off command `signoff`, which judges every figure against the locked
+limits in signoff/adc.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every miss stands in signoff/pending. It also needs ngspice, Icarus
+Verilog and the IHP SG13G2 kit under PDK_ROOT.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the whole converter at typical and prints its figures |
+| `make check` | installs what it uses, runs pytest, runs `signoff run` on each configuration under signoff/ and prints signoff/pending (CI runs this) |
+| `make corners` | the converter at ss_cold and ff_hot |
+| `make decks` | regenerates benches/gamma.sp, residue.sp, psrr.sp and stability.sp |
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: pair_core (with ota, boost_switch), subadc (with strongarm), flash, ref_ladder, phase_gen, bias_gen, and the levels pair and adc |
+| rtl/ | correction.sv |
+| benches/ | ngspice decks and the command bench of the converter |
+| python/pairshare/ | measurements: gamma, settling, spectrum, linearity, start-up, codes, trim search, loop gain |
+| tests/ | known-answer tests; tests/faults holds the planted faults |
+| doc/ | design review table and design failures |
