@@ -29,6 +29,8 @@ SAMPLES, SEGMENTS, WARMUP = 128, 4, 2
 AMPLITUDE = 0.95 * deck.VREF / 2
 SETUP, HOLD = 0.3e-9, 0.2e-9
 OPTIONS = ".option klu rshunt=1e10 reltol=1e-4 trtol=20 method=gear"
+# step sequences to try after a 'timestep too small' stop
+RETRIES = [(OPTIONS, OPTIONS.replace(" trtol=20", "")), (OPTIONS, OPTIONS.replace("reltol=1e-4", "reltol=5e-5"))]
 SAVED = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
 
 
@@ -133,15 +135,15 @@ def main():
 
     # only a run that draws mismatch needs the search; the nominal circuit is balanced to about 0.1 mV at mid code
     if os.environ.get("SIGNOFF_SEED"):
-        out = deck.run_ngspice(trim_deck(), folder, "trim", minutes=minutes)
+        out = deck.run_ngspice(trim_deck(), folder, "trim", minutes=minutes, retries=RETRIES)
         codes_found = {ota: int(printed(out, f"trim trim{ota} code")) for ota in (1, 2, 3)}
     else:
         codes_found = {ota: 32 for ota in (1, 2, 3)}
 
     decks = [segment_deck(index, codes_found) for index in range(SEGMENTS)]
     with ThreadPoolExecutor(SEGMENTS) as pool:
-        logs = list(pool.map(lambda item: deck.run_ngspice(item[1][0], folder, f"segment{item[0]}", minutes=minutes),
-                             enumerate(decks)))
+        logs = list(pool.map(lambda item: deck.run_ngspice(item[1][0], folder, f"segment{item[0]}", minutes=minutes,
+                                                           retries=RETRIES), enumerate(decks)))
     power = float(np.mean([printed(text, "power_watt") for text in logs]))
 
     measured, ideal, voltage = [], [], []

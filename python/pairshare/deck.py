@@ -108,8 +108,32 @@ def adc_instance(load="10f"):
 FAILURE = re.compile(r"(error|timestep too small|singular matrix|aborted|failed|cannot|could not)", re.IGNORECASE)
 
 
-def run_ngspice(deck_text, folder, name, minutes=40):
-    """Run one deck in batch mode; any error line or a non-zero exit fails the measurement."""
+RETRY = "timestep too small"
+
+
+def run_ngspice(deck_text, folder, name, minutes=40, retries=()):
+    """Run one deck in batch mode; any error line or a non-zero exit fails the measurement.
+
+    retries lists (old line, new line) swaps of the deck's option line. ngspice sometimes stops with
+    'timestep too small' at a clock edge on one step sequence and passes on another, so each swap
+    is tried in turn after such a stop, and the log says so.
+    """
+    attempts = [None] + list(retries)
+    for attempt, swap in enumerate(attempts):
+        text = deck_text if swap is None else deck_text.replace(*swap)
+        try:
+            out = _run_once(text, folder, name, minutes)
+            if attempt:
+                print(f"note: {name} passed on retry {attempt} with '{swap[1]}'")
+            return out
+        except MeasurementError as problem:
+            if RETRY not in str(problem).lower() or attempt == len(attempts) - 1:
+                raise
+            print(f"note: {name} stopped ({problem}); retrying")
+    raise MeasurementError(f"{name}: no attempt ran")
+
+
+def _run_once(deck_text, folder, name, minutes):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
