@@ -61,11 +61,15 @@ Phase generator too slow to simulate
    cap_cmim sections, each followed by two inverters, which cut the Newton iterations by about a
    fifth. At ss_cold rst is 4.7 to 5.0 ns and the net amplify time 42.1 ns, both inside their limits.
 
-Transient stopped at the third rst edge
-   With reltol 3e-4, trtol 20 and the gear method limited to second order, or with reltol 1e-3,
-   the converter deck stopped with 'timestep too small' at vdda 2 ns after the third rising clk
-   edge. With the gear method at its default order and reltol 3e-4 it runs. The converter
-   command bench uses that setting, and the decks that measure gamma keep reltol 1e-4.
+Transient stops with 'timestep too small' at vdda
+   Whole-converter and pair decks stop now and then with 'timestep too small; trouble with node
+   vdda', always within a few ns of a clock edge or of a rising edge of rst. The same deck passes
+   or stops depending on its step sequence (a shorter stop time alone made one pass), so no
+   tolerance setting removes it: reltol 1e-3, or gear limited to second order, made it worse, and
+   a 3.75 pF decoupling capacitor on each supply made it come earlier. The cause inside the
+   circuit is not found yet. The converter bench reruns a stopped segment, first without the
+   larger trtol and then at reltol 5e-5, and says so in its output. The plain decks have no such
+   rerun yet, so a stop there leaves the row unmeasured at that corner or sample.
 
 Operating points that did not converge
    With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that
