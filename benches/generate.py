@@ -51,26 +51,13 @@ def fixture(title, levels, supply=None):
     return lines
 
 
-def adc_fixture(title, levels):
-    """The whole adc: rst_en reaches pair 1 only through the adc level, where its wiring lives."""
-    lines = deck.levels(title) + [NOTE, ".option klu rshunt=1e10"]
-    lines += deck.supplies() + deck.clock()
-    for line in deck.level_input([level * deck.VREF for level in levels], CHANGE):
-        lines += wrap(line)
-    lines += ["vrst_en rst_en 0 {vddd}"]
-    for ota in (1, 2, 3):
-        lines += deck.trim_sources(ota, f"trim{ota}")
-    lines += deck.adc_instance()
-    return lines
-
-
 def stop_time(count):
     return (WARMUP + count + 2) * deck.PERIOD
 
 
 def gamma():
     sequence = [0.0] * WARMUP + list(level_sequence(GAMMA_LEVELS, GAMMA_REPEATS, GAMMA_SEED))
-    lines = adc_fixture("gamma: pair 1 inside the adc, seeded input levels", sequence)
+    lines = fixture("gamma: pair 1 inside the adc, seeded input levels", sequence)
     lines += [".control", "set filetype=binary", "save " + " ".join(PAIR_NODES),
               f"tran 0.5n {stop_time(len(sequence) - WARMUP):.9g}",
               "write gamma.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
