@@ -37,6 +37,7 @@ def main(folders):
     figure.suptitle("Whole converter on transistors, 128 samples of one sine period (schematic)", fontsize=9)
     figure.tight_layout()
     out = HERE / "figures" / "converter_codes.png"
+    out.parent.mkdir(exist_ok=True)
     figure.savefig(out, dpi=90)
     print(out)
 

@@ -25,7 +25,6 @@ def deck(c4, differential):
     legs = ["p", "n"] if differential else ["p"]
     lines = ["middlebrook known answer"]
     for leg in legs:
-        sign = "" if leg == "p" else "-"
         other = "n" if leg == "p" else "p"
         # inverting amplifier with one pole, 1 kohm output resistance, divider with a shunt pole
         lines += [

@@ -1,14 +1,12 @@
 import shutil
 import subprocess
 
-import numpy as np
 import pytest
 
 from pairshare import MeasurementError
 from pairshare.trim import code_parameter_expression, linear_control, sar_control
 from pairshare.waveform import crossings, read_raw, value_at
 
-pytestmark = pytest.mark.skipif(False, reason="")
 
 def ngspice():
     path = shutil.which("ngspice")

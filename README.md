@@ -26,7 +26,41 @@ refp, refn -> ref_ladder -> thresholds, vcmo          bias_gen -> ibias1..3, vcm
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (with estimated wire loads), not from the model or
+an extracted layout. Unless noted, it comes from `signoff run signoff/adc.toml` in a clean clone
+(bash .ci/run), on the pair 1 fixture of benches/pair_front.spice. Rows marked unmet stand in
+signoff/pending with their reasons.
+
+| Row (limit) | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|
+| gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.7e-4 | 1.5e-3 / 2.2e-3 | 1.2e-4 / 1.4e-4 | unmet at ss_cold |
+| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.41, 0.58, 0.36 %, sample 4 not measured | | unmet |
+| psrr, supply tone input referred (at most -50 dBFS) | -82.0, -83.4 | -72.7, PSRR_SS2 | -81.8, PSRR_FF2 | PSRR_STATUS |
+| start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
+| phase margin, CM phase margin (60, 45 deg) | not measured | not measured | not measured | unmet: the CMFB operating-point fit fails |
+| whole converter, code error (1 LSB tt, 2 LSB corners) | see below | not run | not run | not run in CI |
+| power (at most 3 mW at tt) | see below | | | not run in CI |
+
+The whole converter ran once outside signoff's run, as a short check of the converter bench's
+own code at tt without mismatch: three samples of a sine through all six stages, the flash and
+the correction logic gave a worst code error of 1 LSB and 0.61 mW. A 128-sample run at tt was
+started with `make converter` and did not finish in the session, because ngspice stopped
+several segments with 'timestep too small' and the reruns ran out of time. These figures are not
+a signed-off result.
+
+| Bench | CPU time of one run (this machine, loaded) |
+|---|---|
+| converter, 128 samples in four segments | about 100 min (30 to 45 s a clock cycle) |
+| gamma (pair 1 fixture, 24 cycles) | about 14 min |
+| residue (two trim runs and 16 cycles) | about 10 min |
+| psrr (15 cycles) | about 9 min |
+| stability | stopped at its 20 min limit |
+| startup (two ramps) | about 1 min |
+
+The clean-clone run of bash .ci/run with the converter bench moved out had finished pytest,
+gamma, residue, psrr and start-up after 33 minutes of wall time, with the stability bench still
+running; it was stopped there to rerun gamma, so the wall time of a whole CI run is not measured
+yet.
 
 ## Operation
 
