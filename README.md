@@ -35,7 +35,7 @@ signoff/pending with their reasons.
 |---|---|---|---|---|
 | gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.7e-4 | 1.5e-3 / 2.2e-3 | 1.2e-4 / 1.4e-4 | unmet at ss_cold |
 | residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.41, 0.58, 0.36 %, sample 4 not measured | | unmet |
-| psrr, supply tone input referred (at most -50 dBFS) | -82.0, -83.4 | -72.7, PSRR_SS2 | -81.8, PSRR_FF2 | PSRR_STATUS |
+| psrr, supply tone input referred (at most -50 dBFS) | -82.0, -83.4 | -72.7, -70.3 | -81.8, -79.9 | met |
 | start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
 | phase margin, CM phase margin (60, 45 deg) | not measured | not measured | not measured | unmet: the CMFB operating-point fit fails |
 | whole converter, code error (1 LSB tt, 2 LSB corners) | see below | not run | not run | not run in CI |
