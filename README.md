@@ -28,7 +28,8 @@ refp, refn -> ref_ladder -> thresholds, vcmo          bias_gen -> ibias1..3, vcm
 
 Every figure below comes from the schematic (with estimated wire loads), not from the model or
 an extracted layout. Unless noted, it comes from `signoff run signoff/adc.toml` in a clean clone
-(bash .ci/run), on the pair 1 fixture of benches/pair_front.spice. Rows marked unmet stand in
+(bash .ci/run), on the pair 1 fixture of benches/pair_front.spice; the psrr figures at ss_cold
+and ff_hot come from `signoff sim` reruns of the same deck. Rows marked unmet stand in
 signoff/pending with their reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
