@@ -29,12 +29,14 @@ refp, refn -> ref_ladder -> thresholds, vcmo          bias_gen -> ibias1..3, vcm
 Every figure below comes from the schematic (with estimated wire loads), not from the model or
 an extracted layout. Unless noted, it comes from `signoff run signoff/adc.toml` in a clean clone
 (bash .ci/run), on the pair 1 fixture of benches/pair_front.spice; the psrr figures at ss_cold
-and ff_hot come from `signoff sim` reruns of the same deck. Rows marked unmet stand in
+and ff_hot come from `signoff sim` reruns of the same deck, and gamma without rst from
+`signoff sim` on a copy with the rst_en_tied_low fault applied. Rows marked unmet stand in
 signoff/pending with their reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
 | gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.7e-4 | 1.5e-3 / 2.2e-3 | 1.2e-4 / 1.4e-4 | unmet at ss_cold |
+| gamma without rst (rst_en low), stage 1 / stage 2 | 3.5e-4 / 4.0e-2 | 5.4e-3 / 1.4e-2 | 1.8e-3 / 1.8e-2 | comparison only |
 | residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.41, 0.58, 0.36 %, sample 4 not measured | | unmet |
 | psrr, supply tone input referred (at most -50 dBFS) | -82.0, -83.4 | -72.7, -70.3 | -81.8, -79.9 | met |
 | start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
