@@ -40,8 +40,7 @@ def fixture(title, amplitude, phase, codes=None):
     lines += deck.supplies() + deck.clock(delay=2e-9)
     frequency = 1 / (SAMPLES * deck.PERIOD)
     lines += [f".param amplitude = {amplitude}"]
-    lines += [line.replace(f"{frequency:.9g} 0)", f"{frequency:.9g} 0 0 {phase:.6f})")
-              for line in deck.sine_input("amplitude", frequency, 0)]
+    lines += deck.sine_input("amplitude", frequency, 0, phase)
     lines += ["vrst_en rst_en 0 {vddd}"]
     for ota in (1, 2, 3):
         lines += deck.trim_sources(ota, f"trim{ota}", 32 if codes is None else codes[ota])

@@ -35,7 +35,7 @@ First review
      - 6-bit offset trim per OTA, searched inside each run and sample: two runs read each OTA's
        summing-node difference at the end of stage A's amplify phase at codes 24 and 40, and the
        code of its zero is set.
-     - tests/test_trim_and_waveform.py (planted 5 mV offset, both searches); residue row with 4
+     - tests/test_trim_and_waveform.py (planted 5 mV offset); residue row with 4
        samples at ss_cold; codes_typical with 2 samples
    * - 3
      - rst shorts the OTA outputs while the comparators that read them are still deciding, so a

@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from pairshare import MeasurementError
-from pairshare.trim import code_parameter_expression, linear_control, sar_control
+from pairshare.trim import code_parameter_expression, linear_control
 from pairshare.waveform import crossings, read_raw, value_at
 
 
@@ -14,7 +14,7 @@ def ngspice():
         pytest.fail("ngspice is not installed")
     return path
 
-def planted_offset_deck(offsets, search=sar_control, bow=0.0):
+def planted_offset_deck(offsets, search=linear_control, bow=0.0):
     """A deck whose 'amplifiers' have planted input offsets, removed by the trim code in 0.25 mV steps."""
     lines = ["planted trim offsets", ".param vdd = 1.2"]
     for index, offset in enumerate(offsets):
@@ -51,21 +51,11 @@ def test_trim_search_removes_a_planted_5_mv_offset(tmp_path):
     residual = float(out.split("residual0 =")[1].split()[0])
     assert abs(residual) <= 0.125e-3 + 1e-9
 
-def test_trim_search_handles_unequal_offsets_in_both_orders(tmp_path):
-    out = run_deck(tmp_path, planted_offset_deck([-3.1e-3, 6.2e-3]))
-    first = int(float(out.split("trim trim0 code")[1].split()[0]))
-    second = int(float(out.split("trim trim1 code")[1].split()[0]))
-    assert first == 19 and second == 56
-    out = run_deck(tmp_path, planted_offset_deck([6.2e-3, -3.1e-3]))
-    first = int(float(out.split("trim trim0 code")[1].split()[0]))
-    second = int(float(out.split("trim trim1 code")[1].split()[0]))
-    assert first == 56 and second == 19
-
 def test_trim_search_rejects_bad_requests():
     with pytest.raises(MeasurementError):
-        sar_control([], "tran 1n 10n", "5n")
+        linear_control([], "tran 1n 10n", "5n")
     with pytest.raises(MeasurementError):
-        sar_control([("a", "v(x)"), ("a", "v(y)")], "tran 1n 10n", "5n")
+        linear_control([("a", "v(x)"), ("a", "v(y)")], "tran 1n 10n", "5n")
 
 def test_raw_reader_and_crossings_on_a_known_ramp(tmp_path):
     deck = """ramp

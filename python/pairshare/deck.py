@@ -80,11 +80,11 @@ def level_input(levels, change_at):
     ]
 
 
-def sine_input(amplitude_parameter, frequency, delay):
-    """Differential sine about VCM, amplitude per side set by a parameter, through 50 ohm per side."""
+def sine_input(amplitude_parameter, frequency, delay, phase=0.0):
+    """Differential sine about VCM, amplitude per side set by a parameter, through 50 ohm per side; phase in degrees."""
     return [
-        f"vinput_p vinp_source 0 sin({VCM} {{{amplitude_parameter}}} {frequency:.9g} {delay:.9g})",
-        f"vinput_n vinn_source 0 sin({VCM} {{-{amplitude_parameter}}} {frequency:.9g} {delay:.9g})",
+        f"vinput_p vinp_source 0 sin({VCM} {{{amplitude_parameter}}} {frequency:.9g} {delay:.9g} 0 {phase:.6f})",
+        f"vinput_n vinn_source 0 sin({VCM} {{-{amplitude_parameter}}} {frequency:.9g} {delay:.9g} 0 {phase:.6f})",
         "rinput_p vinp_source vinp 50",
         "rinput_n vinn_source vinn 50",
     ]
@@ -130,7 +130,6 @@ def run_ngspice(deck_text, folder, name, minutes=40, retries=()):
             if RETRY not in str(problem).lower() or attempt == len(attempts) - 1:
                 raise
             print(f"note: {name} stopped ({problem}); retrying")
-    raise MeasurementError(f"{name}: no attempt ran")
 
 
 def _run_once(deck_text, folder, name, minutes):

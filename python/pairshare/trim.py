@@ -1,8 +1,8 @@
 """Offset-trim search written as ngspice control code, so that it runs inside the same run and sample.
 
 Each search names a parameter that sets one trim code and an expression that rises with that
-code and should be brought to zero (an amplifier's input-referred error). All searches step
-together, most significant bit first; the last step compares the two codes around zero.
+code and should be brought to zero (an amplifier's input-referred error). All searches share
+the same runs.
 """
 
 from . import MeasurementError
@@ -11,52 +11,6 @@ from . import MeasurementError
 def code_parameter_expression(parameter, bit, supply="vdd"):
     """Level of one trim pin for the code held in parameter."""
     return f"{supply}*(floor({parameter}/{2 ** bit}) - 2*floor({parameter}/{2 ** (bit + 1)}))"
-
-
-def sar_control(searches, run, at, bits=6):
-    """ngspice control lines for a successive-approximation search of every (parameter, expression) pair.
-
-    run is the analysis to repeat (such as 'tran 0.1n 300n') and at the instant at which each
-    expression is read. The found codes are left set, and are echoed as 'trim PARAMETER code N'.
-    """
-    if not searches:
-        raise MeasurementError("no trim search given")
-    if bits < 1:
-        raise MeasurementError("a search needs one bit or more")
-    names = [parameter for parameter, _ in searches]
-    if len(set(names)) != len(names):
-        raise MeasurementError("a trim parameter is searched twice")
-
-    lines = [f"let trim_step = {2 ** (bits - 1)}"]
-    lines += [f"let code_{name} = 0" for name in names]
-
-    def evaluate(codes):
-        out = [f"alterparam {name} = $&{code}" for name, code in zip(names, codes)]
-        out += ["reset", run]
-        for name, expression in searches:
-            out.append(f"let error_{name} = {expression}")
-            out.append(f"meas tran seen_{name} find error_{name} at={at}")
-        return out
-
-    lines.append("while trim_step >= 1")
-    lines += [f"  let try_{name} = code_{name} + trim_step" for name in names]
-    lines += ["  " + line for line in evaluate([f"try_{name}" for name in names])]
-    for name in names:
-        lines += [f"  if seen_{name} < 0", f"    let code_{name} = try_{name}", "  end"]
-    lines += ["  let trim_step = floor(trim_step / 2)", "end"]
-
-    # the two codes that straddle zero: keep the one nearer to it
-    top = 2 ** bits - 1
-    lines += [f"let up_{name} = code_{name} + 1 - floor((code_{name} + 1) / {top + 1})" for name in names]
-    lines += evaluate([f"up_{name}" for name in names])
-    lines += [f"let above_{name} = abs(seen_{name})" for name in names]
-    lines += evaluate([f"code_{name}" for name in names])
-    for name in names:
-        lines += [f"if abs(seen_{name}) > above_{name}", f"  let code_{name} = up_{name}", "end"]
-    lines += [f"alterparam {name} = $&code_{name}" for name in names]
-    lines.append("reset")
-    lines += [f'echo "trim {name} code $&code_{name}"' for name in names]
-    return "\n".join(lines) + "\n"
 
 
 def linear_control(searches, run, at, low=24, high=40, bits=6):
