@@ -92,13 +92,16 @@ def stability():
     """Loop gain of the shared OTA in each stage's amplify state, phases held by phase_gen.
 
     The pair is loaded by its own sub-ADCs and by the flash, whose dummy network is the lightest
-    load that any pair sees. Bench-only 1 Tohm paths set the DC levels that capacitors leave
-    open: the CMFB node from a source fitted until the output common mode sits within 5 mV of
-    vcmo, and each summing node from its own output and vcmi.
+    load that any pair sees. Bench-only 1 Gohm paths set the DC levels that capacitors leave
+    open: each summing node from its own output and vcmi, and the CMFB node from a servo source
+    that holds the output common mode on vcmo in a first operating point. The servo's level is
+    then frozen, so the ac runs see a constant source behind 1 Gohm. With about 200 fF on each
+    of these nodes the paths sit near 1 kHz, far below any crossover; a higher value lets the
+    gate leakage of the input pair and the load gates move the operating point by volts.
     """
     lines = deck.levels("stability: shared OTA loop gain by Middlebrook's method in both amplify states") + [NOTE]
-    # nodes that only capacitors reach need a path for the operating point; 10 Tohm stays ten times above the setters
-    lines += [".option rshunt=1e13"]
+    # nodes that only capacitors reach need a path for the operating point; stays ten times above the setters
+    lines += [".option rshunt=1e10"]
     lines += deck.supplies()
     lines += [
         ".param clock_level = 0",
@@ -136,12 +139,14 @@ def stability():
         "vinj_cm cmc cmfb dc 0 ac 0",
         "iinj_cm 0 cmfb dc 0 ac 0",
         "* bench-only DC paths, open at every frequency of interest",
-        "vcm_set cm_set 0 0.6",
-        "rcm_set cm_set cmfb 1T",
-        "rsum_fp fbp xdut.sump 1T",
-        "rsum_fn fbn xdut.sumn 1T",
-        "rsum_ip xdut.sump vcmi 1T",
-        "rsum_in xdut.sumn vcmi 1T",
+        ".param servo_gain = 1000",
+        ".param cm_hold = 0.6",
+        "bcm_set cm_set 0 v = {cm_hold} + {servo_gain}*((v(outp) + v(outn))/2 - v(vcmo))",
+        "rcm_set cm_set cmfb 1G",
+        "rsum_fp fbp xdut.sump 1G",
+        "rsum_fn fbn xdut.sumn 1G",
+        "rsum_ip xdut.sump vcmi 1G",
+        "rsum_in xdut.sumn vcmi 1G",
         ".control",
     ]
     differential = [("vinj_p", "iinj_p", "fbp", "outp", 1), ("vinj_n", "iinj_n", "fbn", "outn", -1)]
@@ -150,26 +155,31 @@ def stability():
         lines += [
             f"* {stage} amplifies",
             f"alterparam clock_level = {level}",
+            "alterparam servo_gain = 1000",
+            "alterparam cm_hold = 0.6",
             "reset",
-            "dc vcm_set 0 1.4 0.005",
-            "let cm_error = (v(outp) + v(outn))/2 - v(vcmo)",
-            "meas dc cm_level_fit when cm_error=0",
-            "alter vcm_set dc = $&cm_level_fit",
+            "op",
+            "let cm_level_fit = v(cm_set)",
+            "let cm_servo_miss = (v(outp) + v(outn))/2 - v(vcmo)",
+            f'echo "note: {stage} servo holds cmfb at $&cm_level_fit V, output common mode off vcmo by $&cm_servo_miss V"',
+            'set cm_level = "$&cm_level_fit"',
+            "alterparam servo_gain = 0",
+            "alterparam cm_hold = $cm_level",
+            "reset",
             "op",
             "let cm_miss = abs((v(outp) + v(outn))/2 - v(vcmo))",
-            f'echo "note: {stage} output common mode off vcmo by $&cm_miss V with cmfb set from $&cm_level_fit V"',
+            f'echo "note: {stage} output common mode off vcmo by $&cm_miss V with the cmfb source frozen at $cm_level V"',
             "if cm_miss > 5e-3",
             f'  echo "stability: the CMFB operating point of {stage} could not be fitted within 5 mV"',
             "  quit 1",
             "end",
         ]
+        # each ac run makes a new plot, so every figure is printed before the next break is driven
         lines += middlebrook_control("dm", differential).rstrip().splitlines()
+        lines += [f'echo "note: {stage} loop gain $&dm_dc dB, crossover $&dm_ugf Hz"', 'echo "phase_margin_deg = $&dm_pm"']
         lines += middlebrook_control("cm", common).rstrip().splitlines()
-        lines += [
-            f'echo "note: {stage} loop gain $&dm_dc dB, crossover $&dm_ugf Hz; common mode $&cm_dc dB, $&cm_ugf Hz"',
-            'echo "phase_margin_deg = $&dm_pm"',
-            'echo "cm_phase_margin_deg = $&cm_pm"',
-        ]
+        lines += [f'echo "note: {stage} common-mode loop gain $&cm_dc dB, crossover $&cm_ugf Hz"',
+                  'echo "cm_phase_margin_deg = $&cm_pm"']
     lines += [".endc", ".end"]
     return lines
 

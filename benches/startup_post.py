@@ -31,6 +31,8 @@ except (MeasurementError, KeyError, OSError, ValueError, IndexError) as problem:
     sys.exit(1)
 
 print("note: final currents " + " ".join(f"{value * 1e6:.2f} uA" for value in finals.values()))
-for ramp, value in zip(("100 ns", "10 us"), times):
+for ramp, (value, reason) in zip(("100 ns", "10 us"), times):
     print(f"note: {ramp} ramp")
+    if reason:
+        print(f"note: {reason}; the figure is the record's length after the supply reached 90 %, a lower bound")
     print(f"start_time_us = {value * 1e6:.4f}")

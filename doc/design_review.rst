@@ -48,9 +48,10 @@ First review
      - The stability bench has no defined operating point: the CMFB node and the summing nodes
        touch only capacitors, gates and off switches.
      - serious
-     - The CMFB node is set through a bench-only 1 Tohm source that a .control search fits until
-       the output common mode is within 5 mV of vcmo. The summing nodes get 1 Tohm paths of their own.
-       The bench prints nothing when the search fails.
+     - The CMFB node is set through a bench-only 1 Gohm path from a servo source that holds the
+       output common mode on vcmo in a first operating point and is then frozen for the ac runs.
+       The summing nodes get 1 Gohm paths of their own. The bench prints nothing when the output
+       common mode ends more than 5 mV from vcmo.
      - stability bench
    * - 5
      - Stage 6 drives only the flash, so with identical pairs its loop crosses over 2.3 times higher.

@@ -75,5 +75,20 @@ Operating points that did not converge
    With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that
    only capacitors reach, such as the boost capacitor's top and the capacitors' bottom plates
    between phases). A 10 Gohm shunt (at most 60 pA at 0.6 V, 0.03 mV on 100 fF over a half
-   period) lets gmin stepping finish. The stability bench keeps 10 Tohm, ten times above its
-   1 Tohm setters.
+   period) lets gmin stepping finish.
+
+Stability bench with no operating point
+   The stability bench first set the CMFB node and the summing nodes through 1 Tohm paths and
+   fitted the CMFB level with a dc sweep. Gate leakage of the input pair and of the load gates
+   (a few pA) moved those nodes by volts across 1 Tohm, the sweep stopped with 'timestep too
+   small' at tt and found no level within 5 mV at ff_hot, and a servo on the same paths ran the
+   CMFB node to -32 V. With 1 Gohm paths, whose poles sit near 1 kHz, far below the crossovers,
+   a servo source holds the output common mode within 0.5 mV of vcmo and is then frozen for the
+   ac runs. The bench now measures both loops at every corner.
+
+Start-up fault not caught
+   With the start-up branch removed, the start-up post stopped with an error on the dead
+   generator instead of printing a figure, so the fault made the row unmeasured rather than
+   failed, and signoff could not count it as caught. A dead or unsettled generator now gives the
+   record's length after the supply reached 90 % as its start-up time, a lower bound, with the
+   reason printed beside it.
