@@ -29,8 +29,10 @@ SAMPLES, SEGMENTS, WARMUP = 128, 4, 2
 AMPLITUDE = 0.95 * deck.VREF / 2
 SETUP, HOLD = 0.3e-9, 0.2e-9
 OPTIONS = ".option klu rshunt=1e10 reltol=1e-4 trtol=20 method=gear"
-# step sequences to try after a 'timestep too small' stop
-RETRIES = [(OPTIONS, OPTIONS.replace(" trtol=20", "")), (OPTIONS, OPTIONS.replace("reltol=1e-4", "reltol=5e-5"))]
+# step sequences to try after a 'timestep too small' stop, each a swap of the option line
+RETRIES = [(OPTIONS, OPTIONS.replace(" trtol=20", "")),
+           (OPTIONS, OPTIONS.replace("reltol=1e-4", "reltol=5e-5")),
+           (OPTIONS, OPTIONS.replace(".option klu ", ".option "))]
 SAVED = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
 
 
@@ -45,6 +47,10 @@ def fixture(title, amplitude, phase, codes=None):
     for ota in (1, 2, 3):
         lines += deck.trim_sources(ota, f"trim{ota}", 32 if codes is None else codes[ota])
     lines += deck.adc_instance()
+    # The nominal circuit is exactly symmetric, so until the input reaches pair 3 the flash's zero
+    # comparator sees no difference at all and stays balanced for a whole phase, where ngspice
+    # loses convergence. 1 nA into one input moves it by under 0.1 mV, far below an LSB.
+    lines += ["ibreak 0 xadc.o3p dc 1n"]
     return lines
 
 
