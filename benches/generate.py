@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the adc-level decks gamma.sp, residue.sp and psrr.sp from the shared deck pieces.
+"""Writes the adc-level decks gamma.sp, residue.sp, residue_drift.sp, psrr.sp and stability.sp from the shared deck pieces.
 
 Run `python3 benches/generate.py` after changing a stimulus; the decks are committed with it.
 """
@@ -64,15 +64,30 @@ def gamma():
     return lines
 
 
-def residue():
+def residue(search_temp=None):
+    """Stage 1 residue across the span after the OTA 1 trim search.
+
+    With search_temp the search runs at that temperature, as a trim set at power-up before the
+    chip cools. Every reset restores the corner's .temp, so the search runs carry their own
+    temperature and the measurement after the last reset runs at the corner's.
+    """
     sequence = [0.0] * WARMUP + RESIDUE_LEVELS
-    lines = fixture("residue: stage 1 residue across the span after the OTA 1 trim search", sequence)
+    if search_temp is None:
+        title = "residue: stage 1 residue across the span after the OTA 1 trim search"
+    else:
+        title = f"residue_drift: stage 1 residue with the OTA 1 trim searched at {search_temp} C"
+    lines = fixture(title, sequence)
     search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], "tran 1n 100n", "99n")
+    if search_temp is not None:
+        search = search.replace("reset\ntran", f"reset\noption temp={search_temp}\ntran")
     lines += [".control", "set filetype=binary", "save v(xadc.xpair1.xcore.sump) v(xadc.xpair1.xcore.sumn)"]
     lines += search.rstrip().splitlines()
     lines += ["save " + " ".join(PAIR_NODES), f"tran 0.5n {stop_time(len(RESIDUE_LEVELS)):.9g}",
               "write residue.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
     return lines
+
+
+DRIFT_SEARCH_TEMP = 85
 
 
 def psrr():
@@ -185,7 +200,8 @@ def stability():
 
 
 def main():
-    for name, build in (("gamma", gamma), ("residue", residue), ("psrr", psrr), ("stability", stability)):
+    for name, build in (("gamma", gamma), ("residue", residue), ("residue_drift", lambda: residue(DRIFT_SEARCH_TEMP)), ("psrr", psrr),
+                        ("stability", stability)):
         (HERE / f"{name}.sp").write_text("\n".join(build()) + "\n")
 
 

@@ -134,9 +134,12 @@ Second review
      - The trim is set once at power-up, but every bench searches it again at its own temperature.
        A trim current that tracks I/gm drifts from 85 C to -40 C and leaves about 2 mV.
      - serious
-     - Open. A residue run that keeps the code found at the opposite temperature is still to be
-       added, and the trim's drift budgeted or compensated.
-     - signoff/pending (trim_drift)
+     - Open. The residue_drift bench searches the OTA 1 code at 85 C and measures the residue at
+       ss_cold. It confirms the case: the residue at zero input is off by 1.7 to 3.4 mV and the error
+       reaches 0.47 to 0.79 % of span against 0.4 %. The trim's drift still has to be compensated
+       (a trim current that tracks the input pair's gm) or a recalibration after a stated
+       temperature change specified.
+     - residue_trim_drift row of signoff/adc.toml, unmet and pending
    * - 3
      - The clock edge that captures the raw decisions was undefined, and the two readings need
        different deskew.

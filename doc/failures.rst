@@ -62,14 +62,28 @@ Phase generator too slow to simulate
    fifth. At ss_cold rst is 4.7 to 5.0 ns and the net amplify time 42.1 ns, both inside their limits.
 
 Transient stops with 'timestep too small' at vdda
-   Whole-converter and pair decks stop now and then with 'timestep too small; trouble with node
-   vdda', always within a few ns of a clock edge or of a rising edge of rst. The same deck passes
-   or stops depending on its step sequence (a shorter stop time alone made one pass), so no
-   tolerance setting removes it: reltol 1e-3, or gear limited to second order, made it worse, and
-   a 3.75 pF decoupling capacitor on each supply made it come earlier. The cause inside the
-   circuit is not found yet. The converter bench reruns a stopped segment, first without the
-   larger trtol and then at reltol 5e-5, and says so in its output. The plain decks have no such
-   rerun yet, so a stop there leaves the row unmeasured at that corner or sample.
+   Whole-converter and pair decks stopped now and then with 'timestep too small; trouble with
+   node vdda', always within a few ns of a clock edge. With ngdebug set, ngspice reports the node
+   as NaN, and trapping the first invalid floating-point operation (a preloaded library that
+   unmasks it once the operating point is done) stops inside the compiled PSP model on the square
+   root of a negative number, with its terminals at 1e6 V and more. The compiled model has no
+   voltage limiting, so a Newton iterate that overshoots reaches it unclipped, and every retry at
+   a smaller step starts from the NaN iterate, so no step recovers. The vdda in the message is
+   only the first node that ngspice checks: with one supply per block the message names whichever
+   comes first. Decoupling on vdda, ideal resistors in place of rppd, an ideal capacitor in place
+   of cap_cmim, transmission gates in place of the boosted switch and the sparse solver in place
+   of KLU each still stopped.
+
+   In every stop traced this way the overshoot started in a comparator: most often the flash's
+   zero comparator, whose two references are both vcmo. The nominal circuit is exactly symmetric,
+   so until the input has reached pair 3 that comparator sees no difference at all and stays
+   balanced for the whole phase. The converter bench now injects 1 nA into one flash input, which
+   moves it by under 0.1 mV. Three mismatch samples then ran 12 cycles each at tt without a stop.
+   A step grid of 10 ps for 2 ns after every clock edge also removed the stops in two runs but
+   cost 2.3 times the Newton iterations, and reltol 1e-3 stopped within the first two edges, so
+   neither is used. The converter bench reruns a stopped segment with three other option lines and
+   says so in its output. The plain decks have no such rerun, so a stop there leaves the row
+   unmeasured at that corner or sample.
 
 Operating points that did not converge
    With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that
