@@ -30,18 +30,18 @@ Every figure below comes from the schematic (with estimated wire loads), not fro
 an extracted layout. gamma, residue, residue_drift and psrr run on pair 1 inside its real
 surroundings (benches/pair_front.spice: phases, bias, ladder and the next stage's sampling
 network). Unless noted, a figure comes from `signoff run signoff/adc.toml` in a clean clone
-(bash .ci/run) at commit CI_COMMIT. Rows marked unmet stand in signoff/pending with their reasons.
+(bash .ci/run) at commit 88e3ede. Rows marked unmet stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| gamma, stage 1 / stage 2 (at most 5e-4) | GAMMA_TT | GAMMA_SS | GAMMA_FF | GAMMA_STATUS |
+| gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.7e-4 | 1.5e-3 / 2.2e-3 | 1.2e-4 / 1.4e-4 | unmet at ss_cold |
 | gamma without rst (rst_en low), stage 1 / stage 2 | 3.5e-4 / 4.0e-2 | 5.4e-3 / 1.4e-2 | 1.8e-3 / 1.8e-2 | comparison, from the fault run |
-| residue error, 4 samples at ss_cold (at most 0.4 %) | | RESIDUE_SS | | RESIDUE_STATUS |
-| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | DRIFT_SS | | unmet |
-| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | PSRR_TT | PSRR_SS | PSRR_FF | met |
-| start-up, 100 ns / 10 us ramp (at most 2 us) | START_TT | START_SS | START_FF | met |
-| phase margin, 2 amplify states (at least 60 deg) | PM_TT | PM_SS | PM_FF | met |
-| CM phase margin, 2 amplify states (at least 45 deg) | CM_TT | CM_SS | CM_FF | met |
+| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.41, 0.58, 0.36 %, sample 4 stopped by ngspice | | unmet |
+| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.52, 0.75, 0.47, 0.79 % | | unmet |
+| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -82.0, -83.4 | -72.7, -70.3 | -81.8, -79.9 | met |
+| start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
+| phase margin, 2 amplify states (at least 60 deg) | 83.8, 83.2 deg | 88.7, 88.8 deg | 82.3, 81.5 deg | met |
+| CM phase margin, 2 amplify states (at least 45 deg) | 88.2, 87.8 deg | 99.7, 100.7 deg | 88.4, 88.0 deg | met |
 | whole converter, worst code error (1 LSB tt, 2 LSB corners) | not finished | not finished | not run | not run in CI |
 | power (at most 3 mW at tt) | 0.61 mW, 3-sample check | | | not run in CI |
 
@@ -50,17 +50,30 @@ gamma without rst comes from `signoff sim` on a copy with the rst_en_tied_low fa
 The whole converter does not run in CI. Its bench (long/converter.toml) needs 35 to 45 CPU
 seconds a clock cycle, and the five runs of its rows (tt, two tt mismatch samples, ss_cold and
 ff_hot), 152 cycles each in four segments, come to 8 to 10 CPU hours. `signoff sim` runs at tt
-(nominal and both samples) and at ss_cold were started together and stopped unfinished after
-about 70 minutes: ngspice stopped segments every 15 to 40 cycles and the reruns ran out of time
-(doc/failures.rst has the cause). The only whole-converter figures so far come from a 3-sample
-check at tt without mismatch, which gave a worst code error of 1 LSB and 0.61 mW. They are not
-a signed-off result.
+(nominal and both samples) and at ss_cold were started together and stopped unfinished after 66
+and 82 minutes: ngspice stopped segments 20 times, between 0.5 and 25 cycles into a segment, and
+one ss_cold segment stopped on all four option lines (doc/failures.rst has the cause). The only
+whole-converter figures so far come from a 3-sample check at tt without mismatch, which gave a
+worst code error of 1 LSB and 0.61 mW. They are not a signed-off result.
 
-| Bench | Runs in CI | CPU time of one run |
+A run's time below is its wall time inside the clean-clone CI run, where signoff runs eight at
+a time on eight cores, so it is close to the run's CPU time. The converter's figure comes from
+ngspice's own accounting of single segment runs at tt and ss_cold.
+
+| Bench | Runs in CI | Time of one run |
 |---|---|---|
-BENCH_TABLE
+| gamma | tt, ss_cold, ff_hot | 22 to 23 min |
+| residue | 4 samples at ss_cold | 17 min |
+| residue_drift | 4 samples at ss_cold | 13 to 15 min |
+| psrr | 2 samples at each corner | 13 to 15 min |
+| stability | tt, ss_cold, ff_hot | 2 min |
+| startup | tt, ss_cold, ff_hot | 1.5 min |
+| converter, 128 samples in four segments of 38 cycles | no | 35 to 45 s a clock cycle, about 100 min without reruns |
 
-The whole clean-clone run of bash .ci/run took CI_WALL of wall time on this machine (8 cores).
+The whole clean-clone run of bash .ci/run took 55 minutes of wall time on this machine (8 cores)
+at commit 88e3ede, and signoff run ended with SIGNOFF OPEN: every miss stands in signoff/pending.
+Of the two planted faults, startup_branch_removed is caught in that run. rst_en_tied_low stands
+pending, because gamma already fails at ss_cold without it, so signoff cannot count it as caught.
 
 ## Operation
 
