@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the adc-level decks gamma.sp, residue.sp, residue_drift.sp, psrr.sp and stability.sp from the shared deck pieces.
+"""Writes the adc-level decks gamma, residue, residue_drift, psrr and stability from the shared deck pieces.
 
 Run `python3 benches/generate.py` after changing a stimulus; the decks are committed with it.
 """
@@ -77,9 +77,8 @@ def residue(search_temp=None):
     else:
         title = f"residue_drift: stage 1 residue with the OTA 1 trim searched at {search_temp} C"
     lines = fixture(title, sequence)
-    search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], "tran 1n 100n", "99n")
-    if search_temp is not None:
-        search = search.replace("reset\ntran", f"reset\noption temp={search_temp}\ntran")
+    run = "tran 1n 100n" if search_temp is None else f"option temp={search_temp}\ntran 1n 100n"
+    search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], run, "99n")
     lines += [".control", "set filetype=binary", "save v(xadc.xpair1.xcore.sump) v(xadc.xpair1.xcore.sumn)"]
     lines += search.rstrip().splitlines()
     lines += ["save " + " ".join(PAIR_NODES), f"tran 0.5n {stop_time(len(RESIDUE_LEVELS)):.9g}",
@@ -200,8 +199,9 @@ def stability():
 
 
 def main():
-    for name, build in (("gamma", gamma), ("residue", residue), ("residue_drift", lambda: residue(DRIFT_SEARCH_TEMP)), ("psrr", psrr),
-                        ("stability", stability)):
+    decks = {"gamma": gamma, "residue": residue, "residue_drift": lambda: residue(DRIFT_SEARCH_TEMP),
+             "psrr": psrr, "stability": stability}
+    for name, build in decks.items():
         (HERE / f"{name}.sp").write_text("\n".join(build()) + "\n")
 
 
