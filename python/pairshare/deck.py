@@ -63,6 +63,30 @@ def clock(node="clk", delay=0.0):
     ]
 
 
+def breakpoint_grid(delay=0.0, start=0.3e-9, stop=9.5e-9, spacing=0.25e-9):
+    """A bench-only source whose corners put a time point every spacing over the switching window after each clock edge.
+
+    ngspice otherwise tries steps of 0.1 to 0.6 ns across a comparator or latch transition, where
+    the compiled PSP model can return NaN on an overshooting Newton iterate and no smaller step
+    recovers. The source drives only its own resistor and touches no node of the circuit.
+    """
+    if not 0 < start < stop < PERIOD / 2 or spacing <= 0:
+        raise MeasurementError("the breakpoint window must lie inside half a period")
+    points, value = [(0.0, 0.0)], 0.0
+    for edge in (delay, delay + PERIOD / 2):
+        moment = edge + start
+        while moment <= edge + stop + 1e-15:
+            value = 1e-3 - value
+            points.append((moment, value))
+            moment += spacing
+    points.append((PERIOD, 0.0))
+    corners = [f"{moment:.6g} {level:g}" for moment, level in points]
+    lines = ["vgrid grid 0 pwl(" + " ".join(corners[:8])]
+    lines += ["+ " + " ".join(corners[index:index + 8]) for index in range(8, len(corners), 8)]
+    lines[-1] += ") r=0"
+    return lines + ["rgrid grid 0 1meg"]
+
+
 def level_input(levels, change_at):
     """Differential input stepping to each level (volts, differential) once a period, through 50 ohm per side."""
     points_p, points_n = [], []
