@@ -5,13 +5,12 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
 all: converter
 
-# the whole converter takes about 100 CPU minutes a run, so it runs here rather than in CI
 converter:
-	signoff sim long/converter.toml converter --corner tt
+	signoff sim signoff/adc.toml converter --corner tt
 
 corners:
-	signoff sim long/converter.toml converter --corner ss_cold --samples 0 --out build/signoff/converter_ss_cold
-	signoff sim long/converter.toml converter --corner ff_hot --samples 0 --out build/signoff/converter_ff_hot
+	signoff sim signoff/adc.toml converter --corner ss_cold --samples 0
+	signoff sim signoff/adc.toml converter --corner ff_hot --samples 0
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -2,9 +2,10 @@
 """Whole converter on transistors: offset-trim search, then 128 cycles of one period of a sine at
 0.95 of full scale, decisions captured at the rising clk edge and corrected in Icarus.
 
-The 128 samples are simulated as four segments of 32 in parallel processes. Every process has
-the same netlist and seed, so the same mismatch draw, and takes the trim codes that the search
-found on that draw. Each segment starts two cycles early at its own phase of the sine.
+The 128 samples are simulated as four segments of 32 in parallel processes, each in its own
+folder. Every process has the same netlist and seed, so the same mismatch draw, and takes the
+trim codes that the search found on that draw. Each segment starts two cycles early at its own
+phase of the sine.
 """
 
 import json
@@ -28,11 +29,15 @@ from pairshare.waveform import crossings, read_raw, value_at  # noqa: E402
 SAMPLES, SEGMENTS, WARMUP = 128, 4, 2
 AMPLITUDE = 0.95 * deck.VREF / 2
 SETUP, HOLD = 0.3e-9, 0.2e-9
-OPTIONS = ".option klu rshunt=1e10 reltol=1e-4 trtol=20 method=gear"
-# step sequences to try after a 'timestep too small' stop, each a swap of the option line
-RETRIES = [(OPTIONS, OPTIONS.replace(" trtol=20", "")),
-           (OPTIONS, OPTIONS.replace("reltol=1e-4", "reltol=5e-5")),
-           (OPTIONS, OPTIONS.replace(".option klu ", ".option "))]
+# reltol 1e-3 with trtol 2 takes the steps of reltol 1e-4 with trtol 20 in fewer Newton iterations
+OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=2 vntol=1e-5 abstol=1e-10 method=gear"
+MAX_STEP = 2e-9
+# the first rising clk edge is 2 ns in; the grid covers every switching instant up to the amplify start at ss_cold
+GRID = dict(delay=2e-9, start=0.3e-9, stop=12.5e-9, spacing=0.25e-9)
+# The nominal circuit is exactly symmetric, so at zero input the flash's zero comparator would see no
+# difference at all until the input reaches pair 3. A 0.2 mV differential offset on the input source
+# unbalances it; the ideal codes are taken from the input as sampled, offset included.
+OFFSET = 0.2e-3
 SAVED = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
 
 
@@ -42,15 +47,12 @@ def fixture(title, amplitude, phase, codes=None):
     lines += deck.supplies() + deck.clock(delay=2e-9)
     frequency = 1 / (SAMPLES * deck.PERIOD)
     lines += [f".param amplitude = {amplitude}"]
-    lines += deck.sine_input("amplitude", frequency, 0, phase)
+    lines += deck.sine_input("amplitude", frequency, 0, phase, OFFSET)
     lines += ["vrst_en rst_en 0 {vddd}"]
     for ota in (1, 2, 3):
         lines += deck.trim_sources(ota, f"trim{ota}", 32 if codes is None else codes[ota])
     lines += deck.adc_instance()
-    # The nominal circuit is exactly symmetric, so until the input reaches pair 3 the flash's zero
-    # comparator sees no difference at all and stays balanced for a whole phase, where ngspice
-    # loses convergence. 1 nA into one input moves it by under 0.1 mV, far below an LSB.
-    lines += ["ibreak 0 xadc.o3p dc 1n"]
+    lines += deck.breakpoint_grid(**GRID)
     return lines
 
 
@@ -60,7 +62,7 @@ def trim_deck():
     lines = fixture("converter trim search", 0, 0)
     lines += [".control", "save " + " ".join(f"v(xadc.xpair{ota}.xcore.sump) v(xadc.xpair{ota}.xcore.sumn)" for ota in (1, 2, 3))]
     # three cycles, so that the common-mode loops and the stages ahead of OTAs 2 and 3 have settled
-    lines += linear_control(searches, "tran 1n 300n", "299n").rstrip().splitlines()
+    lines += linear_control(searches, f"tran 1n 300n 0 {MAX_STEP:g}", "299n").rstrip().splitlines()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -78,7 +80,7 @@ def segment_deck(index, codes):
         ".control",
         "set filetype=binary",
         "save " + " ".join(SAVED) + " i(vsupply_a) i(vsupply_d) i(vref_p) i(vref_n)",
-        f"tran 1n {stop:.9g}",
+        f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
         f"meas tran supply_a avg i(vsupply_a) from={start:.9g} to={end:.9g}",
         f"meas tran supply_d avg i(vsupply_d) from={start:.9g} to={end:.9g}",
         f"meas tran reference_p avg i(vref_p) from={start:.9g} to={end:.9g}",
@@ -101,6 +103,7 @@ def printed(text, name):
 
 def decode(folder, index, stop, vddd):
     """Codes and ideal codes of one segment's samples."""
+    folder = folder / f"segment{index}"
     vectors = read_raw(folder / f"segment{index}.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
@@ -136,19 +139,18 @@ def decode(folder, index, stop, vddd):
 def main():
     folder = Path(deck.environment("SIGNOFF_DIR"))
     vddd = float(deck.environment("SIGNOFF_VDDD"))
-    minutes = int(os.environ.get("CONVERTER_MINUTES", "100"))
 
     # only a run that draws mismatch needs the search; the nominal circuit is balanced to about 0.1 mV at mid code
     if os.environ.get("SIGNOFF_SEED"):
-        out = deck.run_ngspice(trim_deck(), folder, "trim", minutes=minutes, retries=RETRIES)
+        out = deck.run_ngspice(trim_deck(), folder / "trim", "trim")
         codes_found = {ota: int(printed(out, f"trim trim{ota} code")) for ota in (1, 2, 3)}
     else:
         codes_found = {ota: 32 for ota in (1, 2, 3)}
 
     decks = [segment_deck(index, codes_found) for index in range(SEGMENTS)]
     with ThreadPoolExecutor(SEGMENTS) as pool:
-        logs = list(pool.map(lambda item: deck.run_ngspice(item[1][0], folder, f"segment{item[0]}", minutes=minutes,
-                                                           retries=RETRIES), enumerate(decks)))
+        logs = list(pool.map(lambda item: deck.run_ngspice(item[1][0], folder / f"segment{item[0]}", f"segment{item[0]}"),
+                             enumerate(decks)))
     power = float(np.mean([printed(text, "power_watt") for text in logs]))
 
     measured, ideal, voltage = [], [], []

@@ -104,11 +104,14 @@ def level_input(levels, change_at):
     ]
 
 
-def sine_input(amplitude_parameter, frequency, delay, phase=0.0):
-    """Differential sine about VCM, amplitude per side set by a parameter, through 50 ohm per side; phase in degrees."""
+def sine_input(amplitude_parameter, frequency, delay, phase=0.0, offset=0.0):
+    """Differential sine about VCM, amplitude per side set by a parameter, through 50 ohm per side; phase in degrees.
+
+    offset is a differential DC offset in volts, split between the two sides.
+    """
     return [
-        f"vinput_p vinp_source 0 sin({VCM} {{{amplitude_parameter}}} {frequency:.9g} {delay:.9g} 0 {phase:.6f})",
-        f"vinput_n vinn_source 0 sin({VCM} {{-{amplitude_parameter}}} {frequency:.9g} {delay:.9g} 0 {phase:.6f})",
+        f"vinput_p vinp_source 0 sin({VCM + offset / 2:.7g} {{{amplitude_parameter}}} {frequency:.9g} {delay:.9g} 0 {phase:.6f})",
+        f"vinput_n vinn_source 0 sin({VCM - offset / 2:.7g} {{-{amplitude_parameter}}} {frequency:.9g} {delay:.9g} 0 {phase:.6f})",
         "rinput_p vinp_source vinp 50",
         "rinput_n vinn_source vinn 50",
     ]
@@ -132,40 +135,14 @@ def adc_instance(load="10f"):
 FAILURE = re.compile(r"(error|timestep too small|singular matrix|aborted|failed|cannot|could not)", re.IGNORECASE)
 
 
-RETRY = "timestep too small"
-
-
-def run_ngspice(deck_text, folder, name, minutes=40, retries=()):
-    """Run one deck in batch mode; any error line or a non-zero exit fails the measurement.
-
-    retries lists (old line, new line) swaps of the deck's option line. ngspice sometimes stops with
-    'timestep too small' at a clock edge on one step sequence and passes on another, so each swap
-    is tried in turn after such a stop, and the log says so.
-    """
-    attempts = [None] + list(retries)
-    for attempt, swap in enumerate(attempts):
-        text = deck_text if swap is None else deck_text.replace(*swap)
-        try:
-            out = _run_once(text, folder, name, minutes)
-            if attempt:
-                print(f"note: {name} passed on retry {attempt} with '{swap[1]}'")
-            return out
-        except MeasurementError as problem:
-            if RETRY not in str(problem).lower() or attempt == len(attempts) - 1:
-                raise
-            print(f"note: {name} stopped ({problem}); retrying")
-
-
-def _run_once(deck_text, folder, name, minutes):
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in batch mode in its own folder; any error line or a non-zero exit fails the measurement."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice did not finish {name} within {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
     if done.returncode or bad:
         raise MeasurementError(f"ngspice failed on {name}: " + "; ".join(bad[:5] or [f"exit {done.returncode}"]))
