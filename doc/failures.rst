@@ -106,3 +106,23 @@ Start-up fault not caught
    failed, and signoff could not count it as caught. A dead or unsettled generator now gives the
    record's length after the supply reached 90 % as its start-up time, a lower bound, with the
    reason printed beside it.
+
+Phase lines driven straight from standard cells
+   With every phase and complement one nand2_2 or nor2_2 cell from the delay-line taps, the two
+   series PMOS of a NOR could not lift 90 fF in time: the amp and p2 lines turned on in 350 to
+   560 ps at tt, and amp1 crossed amp1b 164 ps apart (rst and rstb 168 ps). The gates that drive
+   the phase lines are now NAND, NOR and reset gates built from kit devices and sized for their
+   own line.
+
+Sharp phase edges cost time points
+   A version with 100 ps edges (complements one gate from the taps, phases one inverter later)
+   took 2185 Newton iterations a cycle for phase_gen alone at tt, against 1841 for the same
+   timing with slow cell edges. Each phase driver is now sized for an edge of about 200 ps at tt
+   on its line, and both polarities switch one gate from the same tap.
+
+Net amplify time short at ss_cold
+   With the first cut's sections and slower turn-on edges, amp1 was on for only 40.7 ns before
+   p1e fell at ss_cold, under the 41 ns limit. The delay line spreads by about a factor of two
+   between ff_hot and ss_cold, so the comparator hold at ff_hot and the net amplify time at
+   ss_cold are both close to their limits. The last section was cut from 10 to 6 kohm (rst to
+   amplify 0.26 ns at ff_hot) and the hold and rst sections by about 5 %, which gives 41.2 ns.
