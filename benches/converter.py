@@ -29,8 +29,9 @@ from pairshare.waveform import crossings, read_raw, value_at  # noqa: E402
 SAMPLES, SEGMENTS, WARMUP = 128, 4, 2
 AMPLITUDE = 0.95 * deck.VREF / 2
 SETUP, HOLD = 0.3e-9, 0.2e-9
-# reltol 1e-3 with trtol 2 takes the steps of reltol 1e-4 with trtol 20 in fewer Newton iterations
-OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=2 vntol=1e-5 abstol=1e-10 method=gear"
+# Looser than the pair benches: the breakpoint grid holds the steps at the edges, and trtol 4
+# gave the same decisions as trtol 2 with 15 % fewer Newton iterations.
+OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=4 vntol=1e-5 abstol=1e-10 method=gear"
 MAX_STEP = 2e-9
 # the first rising clk edge is 2 ns in; the grid covers every switching instant up to the amplify start at ss_cold
 GRID = dict(delay=2e-9, start=0.3e-9, stop=12.5e-9, spacing=0.25e-9)
