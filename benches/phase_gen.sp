@@ -127,16 +127,16 @@ let skew_rst = max(max(abs(r_rst_up - r_rstb_dn), abs(r_rst_dn - r_rstb_up)), ma
 meas tran supply_d avg i(vsupply_d) from=102n to=402n
 let supply_uw = -supply_d*$&half*2*1e6
 
-echo "lead_p1e_ns = $&lead_p1e"
-echo "lead_p2e_ns = $&lead_p2e"
+echo "lead_ns = $&lead_p1e"
+echo "lead_ns = $&lead_p2e"
 echo "hold_ca_ns = $&hold_ca"
 echo "hold_cb_ns = $&hold_cb"
-echo "rst_after_rise_ns = $&rst_after_rise"
-echo "rst_after_fall_ns = $&rst_after_fall"
-echo "rst_to_amp1_ns = $&rst_to_amp1"
-echo "rst_to_amp2_ns = $&rst_to_amp2"
-echo "net_amp1_ns = $&net_amp1"
-echo "net_amp2_ns = $&net_amp2"
+echo "rst_ns = $&rst_after_rise"
+echo "rst_ns = $&rst_after_fall"
+echo "rst_to_amp_ns = $&rst_to_amp1"
+echo "rst_to_amp_ns = $&rst_to_amp2"
+echo "net_amp_ns = $&net_amp1"
+echo "net_amp_ns = $&net_amp2"
 echo "p1_to_rst_ns = $&p1_to_rst"
 echo "p2_to_rst_ns = $&p2_to_rst"
 echo "gap_p2_p1_ns = $&gap_p2_p1"

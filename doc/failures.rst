@@ -77,13 +77,23 @@ Transient stops with 'timestep too small' at vdda
    In every stop traced this way the overshoot started in a comparator: most often the flash's
    zero comparator, whose two references are both vcmo. The nominal circuit is exactly symmetric,
    so until the input has reached pair 3 that comparator sees no difference at all and stays
-   balanced for the whole phase. The converter bench now injects 1 nA into one flash input, which
-   moves it by under 0.1 mV. Three mismatch samples then ran 12 cycles each at tt without a stop.
-   A step grid of 10 ps for 2 ns after every clock edge also removed the stops in two runs but
-   cost 2.3 times the Newton iterations, and reltol 1e-3 stopped within the first two edges, so
-   neither is used. The converter bench reruns a stopped segment with three other option lines and
-   says so in its output. The plain decks have no such rerun, so a stop there leaves the row
-   unmeasured at that corner or sample.
+   balanced for the whole phase. A 1 nA source into one flash input and reruns with other option
+   lines made some runs finish, but the source was an ideal element inside the IP, and signoff
+   voids a run whose output carries ngspice's message from a rerun. A step grid of 10 ps for 2 ns
+   after every clock edge removed the stops at 2.3 times the Newton iterations.
+
+   The converter bench now unbalances the circuit at its input, with a 0.2 mV differential
+   offset on the input source, and adds a bench-only source whose corners put a breakpoint every
+   0.25 ns from 0.3 to 12.5 ns after every clock edge, into its own 1 Mohm resistor. ngspice then
+   lands on the switching window in short steps and never tries a step of several hundred
+   picoseconds across a comparator decision. It has no reruns.
+
+Breakpoint window too short at ss_cold
+   With the grid ending 9.5 ns after each edge, the whole converter still stopped at ss_cold
+   10.5 ns after a falling clk edge, where the slower phases put the start of amplify and the DAC
+   switching. The grid now ends 12.5 ns after each edge at every corner. Whole-converter runs of
+   40 cycles then finished without a stop at tt and ff_hot (nominal) and, on the first-cut phase
+   generator, at ss_cold (nominal) and tt (mismatch sample 1).
 
 Operating points that did not converge
    With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that
