@@ -2,7 +2,7 @@
 """Whole converter on transistors: offset-trim search, then 128 cycles of one period of a sine at
 0.95 of full scale, decisions captured at the rising clk edge and corrected in Icarus.
 
-The 128 samples are simulated as four segments of 32 in parallel processes, each in its own
+The 128 samples are simulated as two segments of 64 in parallel processes, each in its own
 folder. Every process has the same netlist and seed, so the same mismatch draw, and takes the
 trim codes that the search found on that draw. Each segment starts two cycles early at its own
 phase of the sine.
@@ -26,7 +26,7 @@ from pairshare.replay import FLASH_EDGE, LATENCY, replay  # noqa: E402
 from pairshare.trim import linear_control  # noqa: E402
 from pairshare.waveform import crossings, read_raw, value_at  # noqa: E402
 
-SAMPLES, SEGMENTS, WARMUP = 128, 4, 2
+SAMPLES, SEGMENTS, WARMUP = 128, 2, 2
 AMPLITUDE = 0.95 * deck.VREF / 2
 SETUP, HOLD = 0.3e-9, 0.2e-9
 # Looser than the pair benches: the breakpoint grid holds the steps at the edges, and trtol 4
