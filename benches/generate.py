@@ -22,9 +22,14 @@ CHANGE = 75e-9
 GAMMA_LEVELS = [0.0, 0.1, -0.1, 0.35, -0.35, 0.7, -0.7]
 GAMMA_REPEATS, GAMMA_SEED = 3, 11
 RESIDUE_LEVELS = [-0.95, -0.6, -0.26, -0.24, -0.1, 0.0, 0.1, 0.24, 0.26, 0.6, 0.95]
-PSRR_LEVEL, PSRR_SAMPLES = 0.05, 10
+PSRR_LEVEL, PSRR_SAMPLES = 0.05, 20
 PAIR_NODES = ["v(vinp)", "v(vinn)", "v(xadc.p1e)", "v(xadc.p2e)", "v(xadc.o1p)", "v(xadc.o1n)",
               "v(d1h)", "v(d1l)", "v(d2h)", "v(d2l)"]
+
+# step control of the fixture, checked against a run with every tolerance ten times tighter
+OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=7 vntol=1e-5 abstol=1e-10 method=gear"
+MAX_STEP = "2n"
+GRID_START, GRID_STOP = 0.3e-9, 12.5e-9
 
 
 def wrap(line):
@@ -37,8 +42,10 @@ def wrap(line):
 
 def fixture(title, levels, supply=None):
     """Pair 1 with phases, bias, ladder and the next stage's real sampling network (benches/pair_front.spice)."""
-    lines = deck.levels(title) + [".include benches/pair_front.spice", NOTE, ".option klu rshunt=1e10"]
+    lines = deck.levels(title) + [".include benches/pair_front.spice", NOTE, OPTIONS]
     lines += deck.supplies() + deck.clock()
+    # the grid holds steps short where comparators regenerate, to avoid ngspice's 'timestep too small' stops
+    lines += deck.breakpoint_grid(0.0, GRID_START, GRID_STOP)
     if supply:
         lines[lines.index("vsupply_a vdda_source 0 {vdd}")] = supply
     for line in deck.level_input([level * deck.VREF for level in levels], CHANGE):
@@ -55,11 +62,15 @@ def stop_time(count):
     return (WARMUP + count + 2) * deck.PERIOD
 
 
+def transient(count):
+    return f"tran 1n {stop_time(count):.9g} 0 {MAX_STEP}"
+
+
 def gamma():
     sequence = [0.0] * WARMUP + list(level_sequence(GAMMA_LEVELS, GAMMA_REPEATS, GAMMA_SEED))
     lines = fixture("gamma: pair 1 inside the adc, seeded input levels", sequence)
     lines += [".control", "set filetype=binary", "save " + " ".join(PAIR_NODES),
-              f"tran 0.5n {stop_time(len(sequence) - WARMUP):.9g}",
+              transient(len(sequence) - WARMUP),
               "write gamma.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
     return lines
 
@@ -77,11 +88,13 @@ def residue(search_temp=None):
     else:
         title = f"residue_drift: stage 1 residue with the OTA 1 trim searched at {search_temp} C"
     lines = fixture(title, sequence)
-    run = "tran 1n 100n" if search_temp is None else f"option temp={search_temp}\ntran 1n 100n"
+    run = f"tran 1n 100n 0 {MAX_STEP}"
+    if search_temp is not None:
+        run = f"option temp={search_temp}\n{run}"
     search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], run, "99n")
     lines += [".control", "set filetype=binary", "save v(xadc.xpair1.xcore.sump) v(xadc.xpair1.xcore.sumn)"]
     lines += search.rstrip().splitlines()
-    lines += ["save " + " ".join(PAIR_NODES), f"tran 0.5n {stop_time(len(RESIDUE_LEVELS)):.9g}",
+    lines += ["save " + " ".join(PAIR_NODES), transient(len(RESIDUE_LEVELS)),
               "write residue.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
     return lines
 
@@ -94,7 +107,7 @@ def psrr():
     lines = fixture("psrr: 20 mV 1 MHz on vdda, pair 1 residues at a DC input", sequence,
                     supply="vsupply_a vdda_source 0 sin({vdd} 0.02 1meg)")
     lines += [".control", "set filetype=binary", "save " + " ".join(PAIR_NODES),
-              f"tran 0.5n {stop_time(PSRR_SAMPLES + 1):.9g}",
+              transient(PSRR_SAMPLES + 1),
               "write psrr.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
     return lines
 

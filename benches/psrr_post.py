@@ -14,7 +14,7 @@ from pairshare.deck import PERIOD, VREF  # noqa: E402
 from pairshare.pairrecord import records  # noqa: E402
 from pairshare.spectrum import tone_amplitude  # noqa: E402
 
-WARMUP, SAMPLES, TONE, PAIR_GAIN = 4, 10, 1e6, 4.0
+WARMUP, SAMPLES, TONE, PAIR_GAIN = 4, 20, 1e6, 4.0
 
 try:
     folder = Path(os.environ["SIGNOFF_DIR"])

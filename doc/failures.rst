@@ -106,3 +106,18 @@ Start-up fault not caught
    failed, and signoff could not count it as caught. A dead or unsettled generator now gives the
    record's length after the supply reached 90 % as its start-up time, a lower bound, with the
    reason printed beside it.
+
+Pair fixture dearer than the whole converter
+   The gamma, residue, residue_drift and psrr decks ran pair 1 in its surroundings at a 0.5 ns
+   maximum step with the kit-wide reltol of 1e-4. At tt that took about 4340 Newton iterations
+   and 880 accepted plus 330 rejected time points a cycle, more than the whole converter, and
+   these four benches made up most of CI. The decks now set reltol 1e-3, trtol 7, vntol 1e-5,
+   abstol 1e-10 and a 2 ns maximum step, and carry the breakpoint grid from 0.3 to 12.5 ns after
+   each clock edge. That takes about 2420 iterations a cycle at tt and 2500 at ss_cold and
+   ff_hot. With every tolerance and the maximum step ten times tighter, gamma at tt moved from
+   9.06e-5 to 9.61e-5 (stage 1) and from 1.63e-4 to 1.66e-4 (stage 2), and the residue error of
+   mismatch sample 1 at ss_cold from 0.404 % to 0.412 %.
+
+   Note that the grid is not free. ngspice restarts at a tenth of the gap after every breakpoint,
+   so each 0.25 ns interval takes about four points, and the grid added 15 % to the iterations
+   at trtol 2. reltol 5e-3 stopped with 'timestep too small' at vdda 0.4 ns into the first cycle.
