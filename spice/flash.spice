@@ -37,4 +37,10 @@ cw_f2 f2 vss 3f
 cw_f1 f1 vss 3f
 cw_f0 f0 vss 3f
 
+* the unused comparator outputs carry a copy of the capture load
+* left bare, they moved the zero comparator's threshold by -1.3 mV at tt
+xdummy2 reset2 vss cap_cmim w=2.9u l=2.9u $ about 13 ff, as the capture input and wire on f2
+xdummy1 reset1 vss cap_cmim w=2.9u l=2.9u $ as xdummy2
+xdummy0 reset0 vss cap_cmim w=2.9u l=2.9u $ as xdummy2
+
 .ends
