@@ -153,7 +153,7 @@ def stability():
         "vdam dam 0 0",
         "vdbp dbp 0 0",
         "vdbm dbm 0 0",
-        f"xdut vinp vinn outp outn fbp fbn cmfb cmc refp refn vcmi vcmo ibias1 vddd vddd dbz vddd vddd daz {trims}",
+        f"xdut vinp vinn outp outn fbp fbn cmfb cmc refp refn vcmi vcmo ibias1 dap dam daz dbp dbm dbz {trims}",
         f"+ {PHASES} vdda vddd 0 pair_core",
         "xsuba vinp vinn tp8 tn8 tn8 tp8 ca amp2 sa_p sa_m sa_z sa_h sa_l vddd 0 subadc",
         "xsubb outp outn tp8 tn8 tn8 tp8 cb amp1 sb_p sb_m sb_z sb_h sb_l vddd 0 subadc",

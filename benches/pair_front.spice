@@ -10,12 +10,12 @@ xpair1 vinp vinn o1p o1n tp8 tn8 refp refn vcmi vcmo ibias1 t1_5 t1_4 t1_3 t1_2 
 + p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb ca cb d1h d1l d2h d2l vdda vddd vss pair
 
 * next stage: core at mid trim code and its stage-A sub-adc
-xload o1p o1n o2p o2n o2p o2n cmfb2 cmfb2 refp refn vcmi vcmo ibias2 dapb damb dazb dbpb dbmb dbzb
+xload o1p o1n o2p o2n o2p o2n cmfb2 cmfb2 refp refn vcmi vcmo ibias2 dap dam daz dbp dbm dbz
 + vdda vss vss vss vss vss p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb vdda vddd vss pair_core
-xsub o1p o1n tp8 tn8 tn8 tp8 ca amp2 dapb damb dazb d3h d3l vddd vss subadc
-xdbz dbzb amp1 vddd vss sg13g2_inv_1
-xdbp dbpb vss vddd vss sg13g2_inv_1
-xdbm dbmb vss vddd vss sg13g2_inv_1
+xsub o1p o1n tp8 tn8 tn8 tp8 ca amp2 dap dam daz d3h d3l vddd vss subadc
+xdbz dbz amp1 vddd vss sg13g2_buf_1
+xdbp dbp vss vddd vss sg13g2_buf_1
+xdbm dbm vss vddd vss sg13g2_buf_1
 xcload2p o2p vss cap_cmim w=12u l=12u
 xcload2n o2n vss cap_cmim w=12u l=12u
 

@@ -44,27 +44,6 @@ Kickback at the flash's outer thresholds
    thresholds outward, to about 0.21 V with 200 fF at the source (2 wrong decisions in the tt
    ramp). This is open; the converter run shows its effect with the real OTA and ladder.
 
-Comparator thresholds outward behind a 1 kohm source
-   In a comparator fixture with 1 kohm and 200 fF on each input (a sub-ADC on ca, one on cb and
-   the flash, clocked by phase_gen, thresholds from ref_ladder), every outer threshold sits
-   outward of its ladder taps. At plus and minus Vref/4 it is 9 to 12 mV out at tt, 10 to more
-   than 12 mV at ss_cold and 6 to 10 mV at ff_hot, and at plus and minus Vref/2 more than 10 mV
-   at all three corners. A 10 mV overdrive on the outer side therefore reads wrong. The
-   common-mode kick on the inputs (34 mV at tt) lowers the input pair's gm against the reference
-   pair, whose taps carry 2 pF. The stages' redundancy absorbs it, and at the flash it is under
-   0.1 LSB. This is open.
-
-Drain precharge in the StrongARM
-   Without the two devices that precharge the input pair's drains, the comparator committed
-   0.1 ns sooner and kicked 7 mV less, but its threshold then depended on the previous input:
-   +10 mV after a -90 mV decision read low, while +9 mV after a small one read high. The drain
-   precharge stays.
-
-Flash outputs loaded on one side
-   Read straight from the comparator buffers, each flash comparator carried the capture load on
-   one buffer only, and the zero threshold moved from 0 to -1.3 mV at tt. A 13 fF cap_cmim on
-   each unused output brings it back within 0.5 mV.
-
 Start-up device could not release
    The first start-up device of bias_gen could not pull its node below 0.29 V, so the kick
    stayed partly on and set the current. The release device is now a double copy of the core

@@ -5,10 +5,14 @@
 .subckt flash inp inn t0p t0n thp thn tlp tln clk f2 f1 f0 p1 p1b p1e p1eb vcmi vdda vddd vss
 
 * comparators at +vref/2, 0 and -vref/2
-* ca falls about 1.5 ns after the rising clk edge that captures the outputs, so they need no latch
-xcomp2 inp inn thp thn clk f2 reset2 vddd vss strongarm $ outputs drive the 10 ff capture load
-xcomp1 inp inn t0p t0n clk f1 reset1 vddd vss strongarm $ as xcomp2
-xcomp0 inp inn tlp tln clk f0 reset0 vddd vss strongarm $ as xcomp2
+xcomp2 inp inn thp thn clk high2 high2b vddd vss strongarm
+xcomp1 inp inn t0p t0n clk high1 high1b vddd vss strongarm
+xcomp0 inp inn tlp tln clk high0 high0b vddd vss strongarm
+
+* thermometer outputs
+xbuf2 f2 high2 vddd vss sg13g2_buf_1
+xbuf1 f1 high1 vddd vss sg13g2_buf_1
+xbuf0 f0 high0 vddd vss sg13g2_buf_1
 
 * dummy sampling network, same caps as stage a
 xcsp topp botsp cap_cmim w=8.1u l=8.1u
@@ -33,14 +37,5 @@ xtopn topn p1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * wire load estimates
 cw_topp topp vss 3f
 cw_topn topn vss 3f
-cw_f2 f2 vss 3f
-cw_f1 f1 vss 3f
-cw_f0 f0 vss 3f
-
-* the unused comparator outputs carry a copy of the capture load
-* left bare, they moved the zero comparator's threshold by -1.3 mV at tt
-xdummy2 reset2 vss cap_cmim w=2.9u l=2.9u $ about 13 ff, as the capture input and wire on f2
-xdummy1 reset1 vss cap_cmim w=2.9u l=2.9u $ as xdummy2
-xdummy0 reset0 vss cap_cmim w=2.9u l=2.9u $ as xdummy2
 
 .ends

@@ -3,7 +3,7 @@
 .include ota.spice
 .include boost_switch.spice
 
-.subckt pair_core inp inn outp outn fbp fbn cmfb cmc refp refn vcmi vcmo ibias dapb damb dazb dbpb dbmb dbzb trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb vdda vddd vss
+.subckt pair_core inp inn outp outn fbp fbn cmfb cmc refp refn vcmi vcmo ibias dap dam daz dbp dbm dbz trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb vdda vddd vss
 
 * shared ota
 xota sumn sump outp outn cmfb cmc vcmo ibias trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b vdda vss ota
@@ -32,10 +32,10 @@ xsuman topa_n amp2 sumn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 xflipap cfa_p fbp amp2 amp2b vdda vss pair_tgate wn=3u wp=6u ; under 2 kohm over 0.4 to 0.8 v at tt
 xflipan cfa_n fbn amp2 amp2b vdda vss pair_tgate wn=3u wp=6u ; under 2 kohm over 0.4 to 0.8 v at tt
 
-* stage a dac, controls active low from the sub-adc
-xinvdap dapb dap vddd vss pair_inverter
-xinvdam damb dam vddd vss pair_inverter
-xinvdaz dazb daz vddd vss pair_inverter
+* stage a dac
+xinvdap dap dapb vddd vss pair_inverter
+xinvdam dam damb vddd vss pair_inverter
+xinvdaz daz dazb vddd vss pair_inverter
 xdapp csa_p dapb refp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refp
 xdapn csa_n dap refn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refn
 xdamp csa_p dam refn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refn
@@ -63,10 +63,10 @@ xsumbn topb_n amp1 sumn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 xflipbp cfb_p fbp amp1 amp1b vdda vss pair_tgate wn=3u wp=6u ; under 2 kohm over 0.4 to 0.8 v at tt
 xflipbn cfb_n fbn amp1 amp1b vdda vss pair_tgate wn=3u wp=6u ; under 2 kohm over 0.4 to 0.8 v at tt
 
-* stage b dac, controls active low from the sub-adc
-xinvdbp dbpb dbp vddd vss pair_inverter
-xinvdbm dbmb dbm vddd vss pair_inverter
-xinvdbz dbzb dbz vddd vss pair_inverter
+* stage b dac
+xinvdbp dbp dbpb vddd vss pair_inverter
+xinvdbm dbm dbmb vddd vss pair_inverter
+xinvdbz dbz dbzb vddd vss pair_inverter
 xdbpp csb_p dbpb refp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refp
 xdbpn csb_n dbp refn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refn
 xdbmp csb_p dbm refn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refn
@@ -100,6 +100,6 @@ xp a onb b vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(w
 .ends pair_tgate
 
 .subckt pair_inverter a y vddd vss
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; nmos switch gates only, the pmos side comes from the sub-adc
-xp y a vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xn
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives two switch gates
+xp y a vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two switch gates
 .ends pair_inverter

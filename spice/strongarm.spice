@@ -1,4 +1,4 @@
-* strongarm comparator with four inputs
+* strongarm comparator with four inputs and a nor sr latch
 
 .subckt strongarm inp inn refp refn clk outp outn vddd vss
 
@@ -30,8 +30,11 @@ cw_setb setb vss 2f
 cw_resetb resetb vss 2f
 
 * buffers keep the latch nodes loaded alike in either output state
-* both outputs fall while clk is low, so a block that needs the decision after precharge latches it
-xbufset outp setb vddd vss sg13g2_inv_1 $ smallest cell, equal on both latch nodes
-xbufreset outn resetb vddd vss sg13g2_inv_1 $ matches xbufset
+xbufset set setb vddd vss sg13g2_inv_1
+xbufreset reset resetb vddd vss sg13g2_inv_1
+
+* sr latch holds the decision through the reset phase
+xnorp outp reset outn vddd vss sg13g2_nor2_1
+xnorn outn set outp vddd vss sg13g2_nor2_1
 
 .ends
