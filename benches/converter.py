@@ -35,9 +35,9 @@ OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=4 vntol=1e-5 abstol=1e-10 m
 MAX_STEP = 2e-9
 # the first rising clk edge is 2 ns in; the grid covers every switching instant up to the amplify start at ss_cold
 GRID = dict(delay=2e-9, start=0.3e-9, stop=12.5e-9, spacing=0.25e-9)
-# The nominal circuit is exactly symmetric, so at zero input the flash's zero comparator would see no
-# difference at all until the input reaches pair 3. A 0.2 mV differential offset on the input source
-# unbalances it; the ideal codes are taken from the input as sampled, offset included.
+# The nominal circuit is exactly symmetric, so the flash's zero comparator sees no difference at all
+# while the input sits at zero. A 0.2 mV differential offset on the input source keeps it from
+# balancing once the input has reached pair 3; the ideal codes are taken from the input as sampled.
 OFFSET = 0.2e-3
 SAVED = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
 
@@ -120,6 +120,8 @@ def decode(folder, index, stop, vddd):
     edges = edges[edges < time[-1] - HOLD]
     signals = {name: vectors[f"v({name})"] for name in deck.DECISIONS}
     bits, violations = capture(time, signals, edges, vddd / 2, SETUP, HOLD)
+    # the latches settle from the operating point at the first edges, which feed no counted code
+    violations = [item for item in violations if item[1] > edges[WARMUP] + HOLD]
     if violations:
         for name, edge, moment in violations[:10]:
             print(f"capture violation: segment {index}, {name} moves at {moment * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")

@@ -151,3 +151,13 @@ Pair fixture dearer than the whole converter
    Note that the grid is not free. ngspice restarts at a tenth of the gap after every breakpoint,
    so each 0.25 ns interval takes about four points, and the grid added 15 % to the iterations
    at trtol 2. reltol 5e-3 stopped with 'timestep too small' at vdda 0.4 ns into the first cycle.
+
+Comparators without their own SR latch stopped the converter
+   To cut devices that switch at each edge, a version moved each raw decision's latch into the
+   sub-ADC as one NOR latch, let the flash read its StrongARM outputs directly (ca falls about
+   1.5 ns after the capture edge), and took the DAC controls from the sub-ADC's NAND outputs,
+   which left 1139 MOS in place of 1259. The whole converter then stopped with 'timestep too
+   small' 0.09 to 0.16 ns after p1e rose, where the ca-clocked comparators precharge: at tt 5 ns
+   into the run (nominal and mismatch sample 2) and at ff_hot in cycle 12, inside the breakpoint
+   grid. The comparator, sub-ADC and DAC-driver circuits were put back as before; the device
+   that returns NaN at that precharge has not been traced yet.
