@@ -157,3 +157,144 @@ Second review
        boosted. Only the stage-A input switch is, and it is open in every amplify state. A boosted
        loop switch would need its gate set from a clocked transient.
      - stability bench
+
+Review of the first cut as built
+--------------------------------
+
+The first cut was reviewed by reading its netlists, benches and pending list and the waveforms of
+a clean-clone CI run, and by simulating copies at corners outside CI. The revised plan was then
+reviewed again by reading alone. Findings 1 to 9 concern the first cut and 10 to 14 the revised
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sink and two NMOS cascodes below a 0.4 V swing edge: 61.9 dB at mid-swing, 52.4 dB at
+       the swing edges at ss_cold, 34.3 dB at ss_hot with every output-branch device in triode.
+     - serious
+     - One cascode at each rail with gain boosting and replica cascode bias, at least 64 dB at
+       the swing edges. Not built yet.
+     - residue row at ss_cold (unmet); the crossings, not run yet
+   * - 2
+     - 3 um / 6 um transmission gates are 11.4 kohm at 0.6 V at ss_cold, so rst leaves 16 to
+       27 mV on the outputs and gamma reads 1.5e-3 and 2.2e-3.
+     - serious
+     - A bootstrap for each mid-rail switch, at most 1.5 kohm over 0.4 to 0.8 V. Not built yet.
+     - gamma row at ss_cold (unmet)
+   * - 3
+     - About 8 time constants in the amplify phase at tt and ss_cold, 6 at ss_hot.
+     - serious
+     - At least 12 time constants at every corner. Not built yet.
+     - residue row; the crossings, not run yet
+   * - 4
+     - 19 samples for six terms: a pair with no memory and 0.1 mV rms of static error reads gamma
+       3.8e-4.
+     - serious
+     - One static term per level, stage B fitted on its error against its ideal transfer. Not
+       built yet.
+     - tests/test_gamma.py, to be extended
+   * - 5
+     - The stability bench's 1 Gohm paths hold the OTA inputs at 0.344 V instead of vcmi, and the
+       margin is read at mid-swing only.
+     - serious
+     - Summing nodes at vcmi and output CM on vcmo within 5 mV, margins at both swing edges. Not
+       built yet.
+     - stability bench
+   * - 6
+     - startup.sp drives vcmo and the pair inputs from ideal sources, and the converter bench
+       injected 1 nA into xadc.o3p.
+     - serious
+     - The 1 nA source is gone; the converter bench unbalances the circuit by a 0.2 mV offset
+       on its input source. vcmo from ref_ladder in startup.sp is not built yet.
+     - converter bench; startup bench (open)
+   * - 7
+     - The whole converter cost 23 s a cycle on the reference machine, stopped once in 5 to 50
+       cycles and ran outside CI.
+     - serious
+     - Same-step settings under a breakpoint grid, a phase generator with one gate from tap to
+       line, and the converter in CI. The cost target of 15 s a cycle is not reached.
+     - codes_typical, codes_corners and power in CI; converter_cost on the pending list
+   * - 8
+     - vcmi comes from 50 kohm and 2 pF and dips 14 mV at every rst.
+     - minor
+     - vcmi to move at most 1 mV at rst. Not built yet.
+     - vcmi_dip on the pending list
+   * - 9
+     - The pending list quoted figures that the CI runs did not show and named a branch that is
+       not in the repository.
+     - minor
+     - Every pending row is true of what is committed.
+     - the pending list, rewritten from the clean-clone run
+   * - 10
+     - With a boosted OTA of 72 to 80 dB, gamma without rst for stage A is 1e-4 to 2.5e-4, so
+       rst_en tied low might be caught by nothing.
+     - serious
+     - The fault reaches the gamma fixture, where stage B without rst reads about 4e-2 from the
+       load capacitors that rst no longer clears.
+     - fault rst_en_tied_low (pending until gamma is met at ss_cold)
+   * - 11
+     - With one static term per level, a free gain term for stage B is collinear with the
+       previous-sample terms.
+     - serious
+     - Stage B fitted on r_B - (2 r_A - d_B Vref). Not built yet.
+     - known-answer tests, to be written
+   * - 12
+     - A shared boosted gate rail near 1.45 V puts more than 1.32 V across its drivers and across
+       the switches at power-up.
+     - serious
+     - A bootstrap for each switch with no device above vdda. Not built yet.
+     - largest terminal voltage printed by the converter bench, the 100 ns ramp and an overranged
+       input, not built yet
+   * - 13
+     - 0.28 V above the 0.8 V swing edge cannot hold two PMOS saturation voltages with 50 mV
+       margin each.
+     - serious
+     - Long PMOS source and cascode between weak and moderate inversion; 64 dB at 0.8 V at
+       ss_hot and ff_hot_low. Not built yet.
+     - stability bench at the swing edges; the crossings
+   * - 14
+     - At 29.5 ms a time point, 11 s a cycle needs far fewer time points than phase_gen alone
+       draws, and a 140-cycle run finishes a few percent of the time at the measured stop rate.
+     - serious
+     - Target of 15 s a cycle, psrr on 20 residues, and the breakpoint grid against the stops.
+     - README run table; CI wall time
+
+Review of the simulation-cost changes
+-------------------------------------
+
+The latch-free comparators, the phase generator with one gate from tap to line and the converter
+bench with its breakpoint grid were reviewed by reading their diffs and the logs of a converter run
+on the merged design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the StrongARM's own SR latch removed, the whole converter stopped with 'timestep too
+       small' 0.09 to 0.16 ns after p1e rose, where the ca-clocked comparators precharge: at tt 5 ns
+       into the run (nominal and mismatch sample 2) and at ff_hot in cycle 12.
+     - serious
+     - The comparators, sub-ADC logic and DAC drivers were put back as before (doc/failures.rst).
+     - codes_typical, codes_corners and power in CI
+   * - 2
+     - The raw decisions start from undefined latch levels at the operating point and resolve at
+       the first rising edge, up to 0.35 ns after it at ff_hot, while the capture check covered
+       every edge. The input offset only reaches pair 3 with the sine, so the flash zero
+       comparator is balanced at its first evaluations.
+     - minor
+     - The setup and hold check covers only the edges whose decisions enter a counted code. The
+       comment and the failure note now say what the offset does.
+     - converter bench
