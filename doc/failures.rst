@@ -161,3 +161,16 @@ Comparators without their own SR latch stopped the converter
    into the run (nominal and mismatch sample 2) and at ff_hot in cycle 12, inside the breakpoint
    grid. The comparator, sub-ADC and DAC-driver circuits were put back as before; the device
    that returns NaN at that precharge has not been traced yet.
+
+Phase generator with one gate from tap to line stopped the pair benches
+   A phase generator that drove every phase and complement from one gate of the delay-line
+   taps, with drivers sized for 200 ps edges, cut the whole converter's Newton iterations by
+   13 % at tt and held every interval of the phase budget at tt, ss_cold and ff_hot. Whole-
+   converter runs of 40 cycles at tt and ff_hot finished with it. In the clean-clone CI run,
+   with the pair-fixture decks at reltol 1e-3 and trtol 7 under the breakpoint grid, the gamma
+   bench then stopped with 'timestep too small' at every corner (at tt 0.61 ns into the run,
+   right after the first clk edge), the converter stopped at ss_cold 4.5 ns after a rising edge
+   in its tenth cycle, and the residue of mismatch sample 2 at ss_cold read 219 mV off at
+   -0.95 Vref. The same decks had run gamma at tt and the residue of sample 1 at ss_cold through
+   on the first-cut phase generator. The first-cut phase generator is back; the cause of the
+   stops with the faster one has not been traced yet.

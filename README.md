@@ -80,24 +80,23 @@ pending, because gamma already fails at ss_cold without it, so signoff cannot co
 clk high is the p1 half. Stage A of each pair samples in p1 (p1e opens the top plates first) and
 amplifies in amp2; stage B samples the OTA output in p2 and amplifies in amp1. The comparators
 that read a stage input are clocked one gate after the falling edge of p1e (ca) or p2e (cb).
-About 1.5 ns after that edge rst rises for about 3.4 ns at tt, and the sampling phases of the
+About 1.5 ns after that edge rst rises for about 3.5 ns at tt, and the sampling phases of the
 stage that uses the OTA next rise with it, so the output short also clears that stage's
-capacitors. The amplify phase starts 0.35 to 0.42 ns after rst ends at tt.
+capacitors. The amplify phase starts about 0.56 ns after rst ends at tt.
 
-Every phase and its complement is driven by one gate from the taps of an RC delay line, so the
-edges that belong together switch from the same tap. The intervals below come from the
+The phases are decoded from the taps of an RC delay line (four rppd and cap_cmim sections, each
+followed by two inverters) and driven by inverter chains. The intervals below come from the
 phase_gen bench (benches/phase_gen.sp, the phases loaded by the wires and switch gates of the
-adc) on the schematic, through `signoff sim signoff/adc.toml phase_gen` at each corner. CI holds
-the lead, rst, rst-to-amplify and net amplify rows at every corner.
+adc) on the schematic. CI holds the lead, rst, rst-to-amplify and net amplify rows at every
+corner.
 
 | Interval | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| p1e, p2e ahead of p1, p2 | 0.80, 0.78 ns | 1.22, 1.18 ns | 0.58, 0.58 ns | at least 0.2 ns |
-| comparator clock to rst (ca, cb) | 2.03, 2.12 ns | 3.02, 3.12 ns | 1.53, 1.60 ns | at least the comparator's commit time for 10 mV |
-| rst after the rising, falling clk edge | 3.41, 3.35 ns | 4.77, 4.73 ns | 2.69, 2.68 ns | 1.5 to 6 ns |
-| rst to amp1, amp2 | 0.42, 0.35 ns | 0.60, 0.50 ns | 0.31, 0.26 ns | at least 0.2 ns |
-| net amplify time, amp1 and amp2 to the next sampling edge | 43.9, 44.1 ns | 41.25, 41.54 ns | 45.3, 45.4 ns | at least 41 ns |
-| vddd power of phase_gen | 33 uW | 26 uW | 44 uW | |
+| p1e, p2e ahead of p1, p2 | 0.63, 0.70 ns | 0.96, 1.06 ns | 0.48, 0.52 ns | at least 0.2 ns |
+| comparator clock to rst (ca, cb) | 1.93, 2.01 ns | 2.84, 2.94 ns | 1.52, 1.54 ns | at least the comparator's commit time for 10 mV |
+| rst after the rising, falling clk edge | 3.58, 3.35 ns | 4.92, 4.60 ns | 2.81, 2.71 ns | 1.5 to 6 ns |
+| rst to amp1, amp2 | 0.57, 0.56 ns | 0.80, 0.79 ns | 0.44, 0.44 ns | at least 0.2 ns |
+| net amplify time, amp1 and amp2 to the next sampling edge | 43.7, 44.1 ns | 41.18, 41.64 ns | 45.1, 45.3 ns | at least 41 ns |
 
 The correction logic captures every raw decision on the rising clk edge. Stages 2, 4 and 6
 decide about 1 ns after that edge and are captured one cycle later, so stages 1 to 6 and the
