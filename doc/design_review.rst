@@ -218,8 +218,10 @@ plan.
      - The whole converter cost 23 s a cycle on the reference machine, stopped once in 5 to 50
        cycles and ran outside CI.
      - serious
-     - Same-step settings under a breakpoint grid, a phase generator with one gate from tap to
-       line, and the converter in CI. The cost target of 15 s a cycle is not reached.
+     - Same-step settings under a breakpoint grid, and the converter in CI. A phase generator
+       with one gate from tap to line and latch-free comparators cut iterations but made the
+       benches stop, and were put back (doc/failures.rst). The cost target of 15 s a cycle is not
+       reached.
      - codes_typical, codes_corners and power in CI; converter_cost on the pending list
    * - 8
      - vcmi comes from 50 kohm and 2 pF and dips 14 mV at every rst.
@@ -271,7 +273,9 @@ Review of the simulation-cost changes
 
 The latch-free comparators, the phase generator with one gate from tap to line and the converter
 bench with its breakpoint grid were reviewed by reading their diffs and the logs of a converter run
-on the merged design.
+on the merged design. Both circuit changes were later put back: the comparators for finding 1, and
+the phase generator because the gamma, residue and converter benches stopped with it in a
+clean-clone CI run (doc/failures.rst). The phase generator's review found no fault.
 
 .. list-table::
    :header-rows: 1
