@@ -83,11 +83,9 @@ First review
      - The CI budget did not close.
      - serious
      - Three corners in CI, crossings outside CI, the model skipped in seeded converter runs. The
-       budget still does not close: the whole converter costs 30 to 45 s of CPU time per clock
-       cycle, about 100 CPU minutes a run, so its five runs (tt, two tt samples, ss_cold, ff_hot)
-       are a make target outside CI and its rows stand in signoff/pending. Its 128 samples run as
-       four parallel segments. The pair benches use pair 1 with the next stage only, and the psrr
-       bench reads 10 residues (one tone period) where the plan had 80.
+       whole converter runs in CI as two parallel segments of 64 samples under a breakpoint grid,
+       and the pair-fixture decks run at reltol 1e-3 with a 2 ns maximum step. The psrr bench
+       reads 20 residues (two tone periods).
      - the CPU times in the README's result table
    * - 10
      - 60 dB with a feedback factor of 0.4 costs 0.125 % of span at the swing edges.
