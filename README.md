@@ -29,51 +29,61 @@ refp, refn -> ref_ladder -> thresholds, vcmo          bias_gen -> ibias1..3, vcm
 Every figure below comes from the schematic (with estimated wire loads), not from the model or
 an extracted layout. gamma, residue, residue_drift and psrr run on pair 1 inside its real
 surroundings (benches/pair_front.spice: phases, bias, ladder and the next stage's sampling
-network). Unless noted, a figure comes from `signoff run signoff/adc.toml` in a clean clone
-(bash .ci/run) at commit 88e3ede. Rows marked unmet stand in signoff/pending with their reasons.
+network). Each figure comes from `signoff run signoff/adc.toml` in a clean clone (bash .ci/run)
+at commit 8b92ed5. Rows marked unmet stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.7e-4 | 1.5e-3 / 2.2e-3 | 1.2e-4 / 1.4e-4 | unmet at ss_cold |
-| gamma without rst (rst_en low), stage 1 / stage 2 | 3.5e-4 / 4.0e-2 | 5.4e-3 / 1.4e-2 | 1.8e-3 / 1.8e-2 | comparison, from the fault run |
-| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.41, 0.58, 0.36 %, sample 4 stopped by ngspice | | unmet |
-| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.52, 0.75, 0.47, 0.79 % | | unmet |
-| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -82.0, -83.4 | -72.7, -70.3 | -81.8, -79.9 | met |
+| whole converter, worst code error, 128 samples (1 LSB at tt with 2 samples, 2 LSB at every corner) | 1 LSB; samples 1 and 2: 1, 1 LSB | 1 LSB | not measured: ngspice stopped a segment 64 cycles in | met at tt and ss_cold, pending at ff_hot |
+| power (at most 3 mW at tt) | 0.61 mW (0.61, 0.61 mW in the samples) | | | met |
+| gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.6e-4 | 1.4e-3 / 2.1e-3 | 1.5e-4 / 1.5e-4 | unmet at ss_cold |
+| gamma without rst (rst_en low), stage 1 / stage 2 | 3.7e-2 / 6.1e-4 | 1.4e-2 / 5.1e-3 | 1.9e-2 / 1.3e-3 | comparison, from the fault run |
+| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.404, 0.585, 0.352, 0.416 % | | unmet |
+| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.516, 0.756, 0.465, 0.786 % | | unmet |
+| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -81.6, -83.4 | -72.8, -71.6 | -81.1, not measured (ngspice stopped at 1.05 us) | met where measured, pending at ff_hot sample 2 |
 | start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
 | phase margin, 2 amplify states (at least 60 deg) | 83.8, 83.2 deg | 88.7, 88.8 deg | 82.3, 81.5 deg | met |
 | CM phase margin, 2 amplify states (at least 45 deg) | 88.2, 87.8 deg | 99.7, 100.7 deg | 88.4, 88.0 deg | met |
-| whole converter, worst code error (1 LSB tt, 2 LSB corners) | not finished | not finished | not run | not run in CI |
-| power (at most 3 mW at tt) | 0.61 mW, 3-sample check | | | not run in CI |
+| phase budget: lead, shortest rst, rst to amplify, net amplify (0.2, 1.5 to 6, 0.2, 41 ns) | 0.63 ns, 3.35 ns, 0.56 ns, 43.7 ns | 0.96 ns, 4.60 ns, 0.79 ns, 41.18 ns | 0.48 ns, 2.71 ns, 0.44 ns, 45.1 ns | met (worst of each pair of edges) |
 
-gamma without rst comes from `signoff sim` on a copy with the rst_en_tied_low fault applied.
+gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI run.
 
-The whole converter does not run in CI. Its bench (long/converter.toml) needs 35 to 45 CPU
-seconds a clock cycle, and the five runs of its rows (tt, two tt mismatch samples, ss_cold and
-ff_hot), 152 cycles each in four segments, come to 8 to 10 CPU hours. `signoff sim` runs at tt
-(nominal and both samples) and at ss_cold were started together and stopped unfinished after 66
-and 82 minutes: ngspice stopped segments 20 times, between 0.5 and 25 cycles into a segment, and
-one ss_cold segment stopped on all four option lines (doc/failures.rst has the cause). The only
-whole-converter figures so far come from a 3-sample check at tt without mismatch, which gave a
-worst code error of 1 LSB and 0.61 mW. They are not a signed-off result.
+## Simulation cost
 
-A run's time below is its wall time inside the clean-clone CI run, where signoff runs eight at
-a time on eight cores, so it is close to the run's CPU time. The converter's figure comes from
-ngspice's own accounting of single segment runs at tt and ss_cold.
+Cost is set by time points, and time points by the switching instants after each clock edge. The
+whole converter (1259 MOS) takes about 2720 Newton iterations a clock cycle with the converter
+bench's settings (reltol 1e-3, trtol 4, a 2 ns maximum step and a breakpoint every 0.25 ns from
+0.3 to 12.5 ns after each clock edge), in 40-cycle runs at ss_cold and at tt with mismatch. A
+Newton iteration of the whole converter costs about 12.5 ms on a nearly idle core of this machine, so a
+cycle costs about 34 s there, against the 15 s of the cost target. The pair fixture takes about
+2420 iterations a cycle at tt with the pair decks' settings (trtol 7), about 23 s a cycle. The
+settings cut the fixture's iterations by 44 % and the converter's by about 18 %. Two circuit
+changes cut the converter's iterations further (a phase generator with one gate from tap to line,
+13 %, and comparators without their own SR latch, 2 %), but both made the benches stop with
+'timestep too small' and were put back (doc/failures.rst). The cost stays on the pending list.
 
-| Bench | Runs in CI | Time of one run |
+A run's time below is its wall time inside the clean-clone CI run, where signoff runs eight at a
+time and each converter run adds a second ngspice process for its second segment, so a run's
+time there is above its time on an idle core.
+
+| Bench | Runs in CI | Time of one run in CI |
 |---|---|---|
-| gamma | tt, ss_cold, ff_hot | 22 to 23 min |
-| residue | 4 samples at ss_cold | 17 min |
-| residue_drift | 4 samples at ss_cold | 13 to 15 min |
-| psrr | 2 samples at each corner | 13 to 15 min |
-| stability | tt, ss_cold, ff_hot | 2 min |
-| startup | tt, ss_cold, ff_hot | 1.5 min |
-| converter, 128 samples in four segments of 38 cycles | no | 35 to 45 s a clock cycle, about 100 min without reruns |
+| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 64 to 73 min |
+| gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 14 min |
+| residue | 4 samples at ss_cold | 10 to 11 min |
+| residue_drift | 4 samples at ss_cold | 7 to 9 min |
+| psrr, 20 residues | 2 samples at each corner | 11 to 13 min |
+| stability | tt, ss_cold, ff_hot | 1 to 2 min |
+| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 min |
+| phase_gen | tt, ss_cold, ff_hot | under 1 min |
 
-The whole clean-clone run of bash .ci/run took 55 minutes of wall time on this machine (8 cores)
-at commit 88e3ede, and signoff run ended with SIGNOFF OPEN: every miss stands in signoff/pending.
-Of the two planted faults, startup_branch_removed is caught in that run. rst_en_tied_low stands
-pending, because gamma already fails at ss_cold without it, so signoff cannot count it as caught.
+The whole clean-clone run of bash .ci/run took 87 minutes of wall time on this machine (8
+cores) at commit 8b92ed5, of which the spec rows took 74 minutes and the fault reruns 12. signoff
+run ended with SIGNOFF FAIL there, because two runs at ff_hot that ngspice stopped (the converter
+and psrr sample 2) were not yet on the pending list. The next commit lists them (codes_corners,
+psrr) and changes nothing else that signoff reads; no clean-clone run was made after it. Of the
+two planted faults, startup_branch_removed is caught. rst_en_tied_low stands pending, because
+gamma already fails at ss_cold without it, so signoff cannot count it as caught.
 
 ## Operation
 
