@@ -92,8 +92,10 @@ Breakpoint window too short at ss_cold
    With the grid ending 9.5 ns after each edge, the whole converter still stopped at ss_cold
    10.5 ns after a falling clk edge, where the slower phases put the start of amplify and the DAC
    switching. The grid now ends 12.5 ns after each edge at every corner. Whole-converter runs of
-   40 cycles then finished without a stop at tt and ff_hot (nominal) and, on the first-cut phase
-   generator, at ss_cold (nominal) and tt (mismatch sample 1).
+   40 cycles then finished without a stop at ss_cold (nominal) and tt (mismatch sample 1), and
+   in the clean-clone CI run every 70-cycle segment at tt (nominal and both samples) and ss_cold
+   finished. At ff_hot the converter still stopped 64 cycles into a segment, and the psrr bench
+   of mismatch sample 2 1.05 us into its run. Those stops are open.
 
 Operating points that did not converge
    With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that

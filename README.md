@@ -80,8 +80,8 @@ time there is above its time on an idle core.
 The whole clean-clone run of bash .ci/run took 87 minutes of wall time on this machine (8
 cores) at commit 8b92ed5, of which the spec rows took 74 minutes and the fault reruns 12. signoff
 run ended with SIGNOFF FAIL there, because two runs at ff_hot that ngspice stopped (the converter
-and psrr sample 2) were not yet on the pending list. The next commit lists them (codes_corners,
-psrr) and changes nothing else that signoff reads; no clean-clone run was made after it. Of the
+and psrr sample 2) were not yet on the pending list. Later commits list them (codes_corners,
+psrr) and change nothing else that signoff reads; no clean-clone run was made after them. Of the
 two planted faults, startup_branch_removed is caught. rst_en_tied_low stands pending, because
 gamma already fails at ss_cold without it, so signoff cannot count it as caught.
 
