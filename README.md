@@ -66,16 +66,16 @@ A run's time below is its wall time inside the clean-clone CI run, where signoff
 time and each converter run adds a second ngspice process for its second segment, so a run's
 time there is above its time on an idle core.
 
-| Bench | Runs in CI | Time of one run in CI |
-|---|---|---|
-| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 64 to 73 min |
-| gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 14 min |
-| residue | 4 samples at ss_cold | 10 to 11 min |
-| residue_drift | 4 samples at ss_cold | 7 to 9 min |
-| psrr, 20 residues | 2 samples at each corner | 11 to 13 min |
-| stability | tt, ss_cold, ff_hot | 1 to 2 min |
-| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 min |
-| phase_gen | tt, ss_cold, ff_hot | under 1 min |
+| Bench | Runs in CI | Time of one run in CI | Time of one run on an idle core |
+|---|---|---|---|
+| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 64 to 73 min | about 40 min, estimated from 2720 iterations a cycle at 12.5 ms |
+| gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 14 min | 9.8 min at tt, run by hand |
+| residue | 4 samples at ss_cold | 10 to 11 min | 7.9 min for sample 1, run by hand |
+| residue_drift | 4 samples at ss_cold | 7 to 9 min | not measured |
+| psrr, 20 residues | 2 samples at each corner | 11 to 13 min | 11.8 min for tt sample 1, run by hand |
+| stability | tt, ss_cold, ff_hot | 1 to 2 min | not measured |
+| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 min | 0.9 min at tt, by signoff sim |
+| phase_gen | tt, ss_cold, ff_hot | under 1 min | not measured |
 
 The whole clean-clone run of bash .ci/run took 87 minutes of wall time on this machine (8
 cores) at commit 8b92ed5, of which the spec rows took 74 minutes and the fault reruns 12. signoff
