@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all converter corners setup test signoff check decks clean
+.PHONY: all converter corners crossings setup test signoff check decks clean
 
 all: converter
 
@@ -11,6 +11,10 @@ converter:
 corners:
 	signoff sim signoff/adc.toml converter --corner ss_cold --samples 0
 	signoff sim signoff/adc.toml converter --corner ff_hot --samples 0
+
+# outside CI: the shortest bench of each block at the crossings of the supply, temperature and process ranges
+crossings: setup
+	signoff run long/crossings.toml
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
