@@ -1,108 +1,167 @@
 """Memory coefficient gamma of a shared-amplifier stage pair, in the form of equation (27).
 
-The residue of a stage is fitted by least squares as
+Static error of the transfer must not read as memory, so each stage is fitted with one static
+term for each input level of the record and the previous-sample residues of both stages:
 
-    r[n] = c + G v[n] + k D[n] + sum_j b_j p_j[n]
+    stage A:  r_A[n] = s_A(level n) + sum_j b_j p_j[n]
+    stage B:  r_B[n] - (G r_A[n] - d_B[n] Vref) = s_B(level n) + sum_j b_j p_j[n]
 
-where v is the stage input, D its decision in {-1, 0, +1} and p_j the previous-sample residues of
-both stages of the pair. gamma is G times the largest |b_j|, which equals G (Cp/Cf)/A for the
-op-amp sharing mechanism of Modeling Memory Errors in Pipelined Analog-to-Digital Converters,
-Section 2.3.
+The level is that of stage A's input. Stage B is fitted on its error against the ideal transfer
+of what it sampled, because within one level its input varies only through stage A's memory and
+a free gain term would be collinear with the previous-sample terms. gamma of stage A is G times
+the coefficient of stage B's previous residue (equation (23)), and gamma of stage B is G times
+its largest previous-sample coefficient. Together they equal G (Cp/Cf)/A for the op-amp sharing
+mechanism of Modeling Memory Errors in Pipelined Analog-to-Digital Converters, Section 2.3.
 """
 
 import numpy as np
 
 from . import MeasurementError
 
-CONDITION_LIMIT = 1e3
+STAGE_GAIN = 2.0
+CONDITION_LIMIT = 30.0
+LEVEL_TOLERANCE = 5e-3
+MINIMUM_PER_LEVEL = 3
 
 
-def fit(residue, stage_input, decision, previous):
-    """Least-squares fit of one stage's residue; previous maps a name to a previous-sample residue.
+def group_levels(values, tolerance=LEVEL_TOLERANCE):
+    """Label each sample with its input level: sorted values split wherever a gap exceeds tolerance."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("the input record is empty or holds a non-finite sample")
+    order = np.argsort(values, kind="stable")
+    labels = np.empty(values.size, int)
+    labels[order] = np.concatenate([[0], np.cumsum(np.diff(values[order]) > tolerance)])
+    for label in range(labels.max() + 1):
+        members = values[labels == label]
+        if members.max() - members.min() > 2 * tolerance:
+            raise MeasurementError(f"input level near {members.mean() * 1e3:.1f} mV spreads over more than {2 * tolerance * 1e3:.0f} mV")
+    return labels
 
-    Returns a dict with gain, step, offset, coefficients (by name), gamma, worst (the name of the
-    largest coefficient) and condition (of the normalised regressors).
+
+def fit(response, labels, previous, memory=None):
+    """Least-squares fit of one stage's response with one static term a level and the previous-sample terms.
+
+    previous maps a name to a previous-sample residue. gamma is G times |coefficient| of the term
+    named by memory, or of the largest term where memory is None. Returns gamma, largest (G times
+    the largest |coefficient|), worst (its name), coefficients, static (the term of each level,
+    in order of level), condition (of the previous-sample terms within the levels) and the rms
+    of what the fit leaves.
     """
-    residue = np.asarray(residue, float)
-    columns = {"input": np.asarray(stage_input, float), "decision": np.asarray(decision, float)}
-    for name, values in previous.items():
-        columns[name] = np.asarray(values, float)
+    response = np.asarray(response, float)
+    labels = np.asarray(labels)
     if not previous:
         raise MeasurementError("no previous-sample residue to fit")
-    for name, values in columns.items():
-        if values.shape != residue.shape:
-            raise MeasurementError(f"{name} has {values.size} samples where the residue has {residue.size}")
-    if not np.all(np.isfinite(residue)) or not all(np.all(np.isfinite(v)) for v in columns.values()):
+    columns = {name: np.asarray(values, float) for name, values in previous.items()}
+    for name, values in [("level", labels)] + list(columns.items()):
+        if values.shape != response.shape:
+            raise MeasurementError(f"{name} has {values.size} samples where the residue has {response.size}")
+    if not np.all(np.isfinite(response)) or not all(np.all(np.isfinite(v)) for v in columns.values()):
         raise MeasurementError("a record holds a missing or non-finite sample")
-    if residue.size < 3 * (len(columns) + 1):
-        raise MeasurementError(f"{residue.size} samples are too few for {len(columns) + 1} terms")
+    if memory is not None and memory not in columns:
+        raise MeasurementError(f"no previous-sample term named {memory}")
 
+    levels, index, counts = np.unique(labels, return_inverse=True, return_counts=True)
+    if np.any(counts < MINIMUM_PER_LEVEL):
+        short = ", ".join(str(level) for level in levels[counts < MINIMUM_PER_LEVEL])
+        raise MeasurementError(f"fewer than {MINIMUM_PER_LEVEL} samples at level {short}")
     names = list(columns)
+    if response.size < levels.size + len(names) + 2:
+        raise MeasurementError(f"{response.size} samples are too few for {levels.size + len(names)} terms")
+
+    # the static terms are fitted first, so the previous-sample terms only see what varies within a level
     matrix = np.column_stack([columns[name] for name in names])
-    spread = matrix.std(axis=0)
-    if np.any(spread == 0):
-        flat = [name for name, value in zip(names, spread) if value == 0]
-        raise MeasurementError(f"regressor without variation: {', '.join(flat)}")
-    normalised = (matrix - matrix.mean(axis=0)) / spread
-    condition = float(np.linalg.cond(normalised))
+    means = np.array([matrix[index == level].mean(axis=0) for level in range(levels.size)])
+    within = matrix - means[index]
+    spread = np.sqrt((within ** 2).mean(axis=0))
+    scale = np.sqrt((matrix ** 2).mean(axis=0))
+    if np.any(spread <= 1e-9 * np.maximum(scale, 1e-12)):
+        flat = [name for name, value, size in zip(names, spread, scale) if value <= 1e-9 * max(size, 1e-12)]
+        raise MeasurementError(f"no variation within the levels: {', '.join(flat)}")
+    condition = float(np.linalg.cond(within / spread))
     if not np.isfinite(condition) or condition > CONDITION_LIMIT:
         raise MeasurementError(f"ill-conditioned regressors (condition {condition:.3g}): the levels make terms collinear")
 
-    design = np.column_stack([np.ones(residue.size), matrix])
-    solution, *_ = np.linalg.lstsq(design, residue, rcond=None)
-    coefficients = dict(zip(names, solution[1:]))
-    gain = coefficients.pop("input")
-    step = coefficients.pop("decision")
+    indicators = (index[:, None] == np.arange(levels.size)[None, :]).astype(float)
+    design = np.column_stack([indicators, matrix])
+    solution, *_ = np.linalg.lstsq(design, response, rcond=None)
+    coefficients = dict(zip(names, solution[levels.size:]))
+    left = response - design @ solution
     worst = max(coefficients, key=lambda name: abs(coefficients[name]))
+    chosen = worst if memory is None else memory
     return {
-        "gain": float(gain),
-        "step": float(step),
-        "offset": float(solution[0]),
-        "coefficients": {name: float(value) for name, value in coefficients.items()},
-        "gamma": float(abs(gain * coefficients[worst])),
+        "gamma": float(STAGE_GAIN * abs(coefficients[chosen])),
+        "term": chosen,
+        "largest": float(STAGE_GAIN * abs(coefficients[worst])),
         "worst": worst,
+        "coefficients": {name: float(value) for name, value in coefficients.items()},
+        "static": [float(value) for value in solution[:levels.size]],
         "condition": condition,
+        "rms_left": float(np.sqrt(np.mean(left ** 2))),
     }
 
 
-def pair_gamma(stage_a, stage_b):
+def pair_gamma(stage_a, stage_b, vref):
     """gamma of stage A and stage B from per-cycle records.
 
-    Each argument is a dict with arrays 'input', 'decision' and 'residue' over the same cycles.
-    Both stages are fitted against both previous-sample residues of the pair, so memory that rst
-    leaves on either stage's capacitors is seen.
+    stage_a holds arrays 'input', 'decision' and 'residue'; stage_b holds 'decision' and
+    'residue' over the same cycles, its input being stage A's residue. The first sample only
+    serves as the previous sample of the second.
     """
-    for record in (stage_a, stage_b):
-        for key in ("input", "decision", "residue"):
+    for record, keys in ((stage_a, ("input", "decision", "residue")), (stage_b, ("decision", "residue"))):
+        for key in keys:
             if key not in record:
                 raise MeasurementError(f"stage record without {key}")
-    a = {key: np.asarray(value, float) for key, value in stage_a.items()}
-    b = {key: np.asarray(value, float) for key, value in stage_b.items()}
+    try:
+        a = {key: np.asarray(stage_a[key], float) for key in ("input", "decision", "residue")}
+        b = {key: np.asarray(stage_b[key], float) for key in ("decision", "residue")}
+    except (TypeError, ValueError) as problem:
+        raise MeasurementError(f"a stage record is not numeric: {problem}") from None
+    sizes = {value.shape for value in list(a.values()) + list(b.values())}
+    if len(sizes) != 1 or a["input"].ndim != 1:
+        raise MeasurementError("the stage records differ in length")
+    if a["input"].size < 2:
+        raise MeasurementError("the record holds fewer than two samples")
+    for name, record in (("stage A", a), ("stage B", b)):
+        if not np.all(np.isin(record["decision"], (-1, 0, 1))):
+            raise MeasurementError(f"{name} holds a decision outside -1, 0, +1")
+    labels = group_levels(a["input"][1:])
     previous = {"stage_a_previous": a["residue"][:-1], "stage_b_previous": b["residue"][:-1]}
-    first = fit(a["residue"][1:], a["input"][1:], a["decision"][1:], previous)
-    second = fit(b["residue"][1:], b["input"][1:], b["decision"][1:], previous)
+    first = fit(a["residue"][1:], labels, previous, memory="stage_b_previous")
+    error_b = b["residue"] - (STAGE_GAIN * a["residue"] - b["decision"] * vref)
+    second = fit(error_b[1:], labels, previous)
     return first, second
 
 
-def synthetic_pair(levels, vref, coefficient_b=0.0, coefficient_a=0.0, gain=2.0, offset=0.0):
-    """Residues of an ideal 1.5-bit pair with memory, for known-answer tests.
+def synthetic_pair(levels, vref, coefficient_b=0.0, coefficient_a=0.0, memory_b=None, bow=0.0,
+                   gain=STAGE_GAIN, offset=0.0):
+    """Residues of a 1.5-bit pair with memory, for known-answer tests.
 
     Stage A's residue gains coefficient_b times stage B's previous residue (equation (23)) and
-    coefficient_a times its own previous residue.
+    coefficient_a times its own. memory_b maps stage_a_previous or stage_b_previous to a
+    coefficient in stage B's residue. bow adds to each stage a static error of that peak (volts)
+    that no gain or offset term absorbs.
     """
     levels = np.asarray(levels, float)
+    memory_b = memory_b or {}
 
     def decide(value):
         return np.where(value > vref / 4, 1, np.where(value < -vref / 4, -1, 0))
+
+    def static(value):
+        return bow * np.sin(5 * value / vref)
 
     count = levels.size
     residue_a, residue_b = np.zeros(count), np.zeros(count)
     decision_a, decision_b = decide(levels), np.zeros(count, int)
     previous_a = previous_b = 0.0
     for n in range(count):
-        residue_a[n] = gain * levels[n] - decision_a[n] * vref + offset + coefficient_b * previous_b + coefficient_a * previous_a
+        residue_a[n] = (gain * levels[n] - decision_a[n] * vref + offset + static(levels[n])
+                        + coefficient_b * previous_b + coefficient_a * previous_a)
         decision_b[n] = decide(residue_a[n])
-        residue_b[n] = gain * residue_a[n] - decision_b[n] * vref + offset
+        residue_b[n] = (gain * residue_a[n] - decision_b[n] * vref + offset + static(residue_a[n])
+                        + memory_b.get("stage_a_previous", 0.0) * previous_a
+                        + memory_b.get("stage_b_previous", 0.0) * previous_b)
         previous_a, previous_b = residue_a[n], residue_b[n]
     return (
         {"input": levels, "decision": decision_a, "residue": residue_a},
