@@ -25,7 +25,7 @@ except (MeasurementError, KeyError, OSError) as problem:
 
 for name, fit in (("stage 1", first), ("stage 2", second)):
     terms = ", ".join(f"{term} {value:.3g}" for term, value in fit["coefficients"].items())
-    print(f"note: {name} coefficients {terms}; largest term {fit['worst']} (G times it {fit['largest']:.3g}); "
+    print(f"note: {name} coefficients {terms}; largest term {fit['worst']}; "
           f"condition {fit['condition']:.3g}, rms left {fit['rms_left'] * 1e6:.1f} uV")
 print(f"gamma_abs = {first['gamma']:.4g}")
 print(f"gamma_abs = {second['gamma']:.4g}")

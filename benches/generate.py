@@ -22,6 +22,7 @@ CHANGE = 75e-9
 GAMMA_LEVELS = [0.0, 0.1, -0.1, 0.35, -0.35, 0.7, -0.7]
 GAMMA_REPEATS, GAMMA_SEED = 3, 11
 RESIDUE_LEVELS = [-0.95, -0.6, -0.26, -0.24, -0.1, 0.0, 0.1, 0.24, 0.26, 0.6, 0.95]
+SETTLING_LEVEL, SETTLING_SPACING = -0.95, 0.2e-9
 PSRR_LEVEL, PSRR_SAMPLES = 0.05, 20
 PAIR_NODES = ["v(vinp)", "v(vinn)", "v(xadc.p1e)", "v(xadc.p2e)", "v(xadc.o1p)", "v(xadc.o1n)",
               "v(d1h)", "v(d1l)", "v(d2h)", "v(d2l)"]
@@ -48,7 +49,7 @@ def fixture(title, levels, supply=None):
     lines += deck.breakpoint_grid(0.0, GRID_START, GRID_STOP)
     if supply:
         lines[lines.index("vsupply_a vdda_source 0 {vdd}")] = supply
-    for line in deck.level_input([level * deck.VREF for level in levels], CHANGE):
+    for line in deck.level_input([None if level is None else level * deck.VREF for level in levels], CHANGE):
         lines += wrap(line)
     lines += ["vrst_en rst_en 0 {vddd}"]
     lines += deck.trim_sources(1, "trim1")
@@ -82,20 +83,25 @@ def residue(search_temp=None):
     chip cools. Every reset restores the corner's .temp, so the search runs carry their own
     temperature and the measurement after the last reset runs at the corner's.
     """
-    sequence = [0.0] * WARMUP + RESIDUE_LEVELS
+    # the settling sample follows a held cycle and is followed by no step, so that neither its
+    # input corners nor its fine grid move a time point of the measured samples
+    sequence = [0.0] * WARMUP + RESIDUE_LEVELS + [None, SETTLING_LEVEL]
     if search_temp is None:
         title = "residue: stage 1 residue across the span after the OTA 1 trim search"
     else:
         title = f"residue_drift: stage 1 residue with the OTA 1 trim searched at {search_temp} C"
     lines = fixture(title, sequence)
+    amplify = (len(sequence) + 1) * deck.PERIOD
+    lines += deck.window_grid(amplify - deck.PERIOD / 2 + GRID_STOP, amplify, SETTLING_SPACING)
     run = f"tran 1n 100n 0 {MAX_STEP}"
     if search_temp is not None:
         run = f"option temp={search_temp}\n{run}"
     search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], run, "99n")
     lines += [".control", "set filetype=binary", "save v(xadc.xpair1.xcore.sump) v(xadc.xpair1.xcore.sumn)"]
     lines += search.rstrip().splitlines()
-    lines += ["save " + " ".join(PAIR_NODES), transient(len(RESIDUE_LEVELS)),
-              "write residue.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
+    nodes = " ".join(PAIR_NODES + ["v(xadc.amp2)"])
+    lines += ["save " + nodes, f"tran 1n {amplify + 3e-9:.9g} 0 {MAX_STEP}",
+              "write residue.raw " + nodes, ".endc", ".end"]
     return lines
 
 

@@ -9,12 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from generate import PSRR_SAMPLES as SAMPLES  # noqa: E402
 from pairshare import MeasurementError  # noqa: E402
 from pairshare.deck import PERIOD, VREF  # noqa: E402
 from pairshare.pairrecord import records  # noqa: E402
 from pairshare.spectrum import tone_amplitude  # noqa: E402
 
-WARMUP, SAMPLES, TONE, PAIR_GAIN = 4, 20, 1e6, 4.0
+WARMUP, TONE, PAIR_GAIN = 4, 1e6, 4.0
 
 try:
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -12,10 +12,13 @@ vref_p refp_source 0 0.8
 rref_p refp_source refp 10
 vref_n refn_source 0 0.4
 rref_n refn_source refn 10
-vcm vcmo 0 0.6
-vinput inp 0 0.6
+vinput_p vinp_source 0 0.6
+rinput_p vinp_source vinp 50
+vinput_n vinn_source 0 0.6
+rinput_n vinn_source vinn 50
 
 xbias ibias1 ibias2 ibias3 vcmi vdda 0 bias_gen
+xladder refp refn vcmo tp8 tn8 tp4 tn4 0 ref_ladder
 
 * each current is read where it enters its pair_core
 vsense1 ibias1 core1 0
@@ -23,11 +26,11 @@ vsense2 ibias2 core2 0
 vsense3 ibias3 core3 0
 
 * phases held low, trim at code 0: only the bias path of each core matters here
-xcore1 inp inp o1p o1n o1p o1n c1 c1 refp refn vcmi vcmo core1 0 0 0 0 0 0 0 0 0 0 0 0
+xcore1 vinp vinn o1p o1n o1p o1n c1 c1 refp refn vcmi vcmo core1 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vdda vddd 0 pair_core
-xcore2 inp inp o2p o2n o2p o2n c2 c2 refp refn vcmi vcmo core2 0 0 0 0 0 0 0 0 0 0 0 0
+xcore2 vinp vinn o2p o2n o2p o2n c2 c2 refp refn vcmi vcmo core2 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vdda vddd 0 pair_core
-xcore3 inp inp o3p o3n o3p o3n c3 c3 refp refn vcmi vcmo core3 0 0 0 0 0 0 0 0 0 0 0 0
+xcore3 vinp vinn o3p o3n o3p o3n c3 c3 refp refn vcmi vcmo core3 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vdda vddd 0 pair_core
 
 * the intended operating point at tt, so that the final values come from the running state

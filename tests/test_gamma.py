@@ -40,27 +40,27 @@ def test_sign_of_the_coefficient_does_not_matter():
 
 def test_static_nonlinearity_without_memory_reads_no_gamma():
     first, second = gammas(bow=1e-3)
-    assert first["largest"] < TIGHT
-    assert second["largest"] < TIGHT
+    assert first["gamma"] < TIGHT
+    assert second["gamma"] < TIGHT
 
 
 def test_static_nonlinearity_does_not_move_a_set_coefficient():
     first, second = gammas(coefficient_b=5e-4, bow=1e-3, gain=1.99, offset=3e-3)
     assert first["gamma"] == pytest.approx(1e-3, rel=1e-3)
-    assert second["largest"] < TIGHT
+    assert second["gamma"] < TIGHT
 
 
 def test_memory_of_stage_a_does_not_read_in_stage_b():
     first, second = gammas(coefficient_b=2.5e-4, bow=1e-3)
     assert first["gamma"] == pytest.approx(5e-4, rel=1e-3)
-    assert second["largest"] < TIGHT
+    assert second["gamma"] < TIGHT
 
 
 def test_memory_of_stage_b_does_not_read_in_stage_a():
     first, second = gammas(memory_b={"stage_b_previous": 2.5e-4}, bow=1e-3)
     assert second["gamma"] == pytest.approx(5e-4, rel=1e-3)
     assert second["worst"] == "stage_b_previous"
-    assert first["largest"] < TIGHT
+    assert first["gamma"] < TIGHT
 
 
 def test_stage_b_memory_of_stage_a_residue_is_seen():
@@ -69,11 +69,11 @@ def test_stage_b_memory_of_stage_a_residue_is_seen():
     assert second["worst"] == "stage_a_previous"
 
 
-def test_own_memory_of_stage_a_is_reported_beside_equation_23():
+def test_own_memory_of_stage_a_is_seen():
     first, _ = gammas(coefficient_a=6e-4, coefficient_b=1e-4)
-    assert first["gamma"] == pytest.approx(2e-4, rel=1e-3)
-    assert first["largest"] == pytest.approx(1.2e-3, rel=1e-3)
+    assert first["gamma"] == pytest.approx(1.2e-3, rel=1e-3)
     assert first["worst"] == "stage_a_previous"
+    assert first["coefficients"]["stage_b_previous"] == pytest.approx(1e-4, rel=1e-2)
 
 
 def test_worst_coefficient_in_both_orders():
@@ -85,8 +85,10 @@ def test_worst_coefficient_in_both_orders():
     assert second["gamma"] == pytest.approx(1e-3, rel=1e-3)
     first, _ = gammas(coefficient_a=2e-4, coefficient_b=5e-4)
     assert first["worst"] == "stage_b_previous"
+    assert first["gamma"] == pytest.approx(1e-3, rel=1e-3)
     first, _ = gammas(coefficient_a=5e-4, coefficient_b=2e-4)
     assert first["worst"] == "stage_a_previous"
+    assert first["gamma"] == pytest.approx(1e-3, rel=1e-3)
 
 
 def test_static_terms_follow_the_levels():
@@ -146,8 +148,6 @@ def test_missing_and_garbled_inputs_fail():
         fit(a["residue"], labels[:-1], {"p": a["residue"]})
     with pytest.raises(MeasurementError):
         fit(a["residue"], labels, {})
-    with pytest.raises(MeasurementError):
-        fit(a["residue"], labels, {"p": a["residue"]}, memory="q")
 
 
 def test_level_grouping():

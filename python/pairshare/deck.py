@@ -87,11 +87,28 @@ def breakpoint_grid(delay=0.0, start=0.3e-9, stop=9.5e-9, spacing=0.25e-9):
     return lines + ["rgrid grid 0 1meg"]
 
 
+def window_grid(start, stop, spacing):
+    """A bench-only source with a corner every spacing from start to stop, once, touching no node of the circuit."""
+    if not 0 <= start < stop or spacing <= 0:
+        raise MeasurementError("the grid window must be a positive interval")
+    count = int(round((stop - start) / spacing))
+    corners = [f"{start + index * spacing:.9g} {1e-3 * (index % 2):g}" for index in range(count + 1)]
+    lines = ["vwindow window 0 pwl(0 0 " + " ".join(corners[:8])]
+    lines += ["+ " + " ".join(corners[index:index + 8]) for index in range(8, len(corners), 8)]
+    lines[-1] += ")"
+    return lines + ["rwindow window 0 1meg"]
+
+
 def level_input(levels, change_at):
-    """Differential input stepping to each level (volts, differential) once a period, through 50 ohm per side."""
+    """Differential input stepping to each level (volts, differential) once a period, through 50 ohm per side.
+
+    A level of None holds the previous one without a corner, so that it sets no breakpoint.
+    """
     points_p, points_n = [], []
     previous = 0.0
     for index, level in enumerate(levels):
+        if level is None:
+            continue
         moment = change_at + index * PERIOD
         points_p += [f"{moment:.9g} {VCM + previous / 2:.6f}", f"{moment + 0.5e-9:.9g} {VCM + level / 2:.6f}"]
         points_n += [f"{moment:.9g} {VCM - previous / 2:.6f}", f"{moment + 0.5e-9:.9g} {VCM - level / 2:.6f}"]

@@ -8,10 +8,11 @@ term for each input level of the record and the previous-sample residues of both
 
 The level is that of stage A's input. Stage B is fitted on its error against the ideal transfer
 of what it sampled, because within one level its input varies only through stage A's memory and
-a free gain term would be collinear with the previous-sample terms. gamma of stage A is G times
-the coefficient of stage B's previous residue (equation (23)), and gamma of stage B is G times
-its largest previous-sample coefficient. Together they equal G (Cp/Cf)/A for the op-amp sharing
-mechanism of Modeling Memory Errors in Pipelined Analog-to-Digital Converters, Section 2.3.
+a free gain term would be collinear with the previous-sample terms. gamma of each stage is G
+times its largest previous-sample coefficient. For stage A that holds the coefficient of stage
+B's previous residue of equation (23), which equals (Cp/Cf)/A for the op-amp sharing mechanism
+of Modeling Memory Errors in Pipelined Analog-to-Digital Converters, Section 2.3, and also
+memory left on stage A's own load capacitors.
 """
 
 import numpy as np
@@ -39,14 +40,13 @@ def group_levels(values, tolerance=LEVEL_TOLERANCE):
     return labels
 
 
-def fit(response, labels, previous, memory=None):
+def fit(response, labels, previous):
     """Least-squares fit of one stage's response with one static term a level and the previous-sample terms.
 
-    previous maps a name to a previous-sample residue. gamma is G times |coefficient| of the term
-    named by memory, or of the largest term where memory is None. Returns gamma, largest (G times
-    the largest |coefficient|), worst (its name), coefficients, static (the term of each level,
-    in order of level), condition (of the previous-sample terms within the levels) and the rms
-    of what the fit leaves.
+    previous maps a name to a previous-sample residue. Returns gamma (G times the largest
+    |coefficient|), worst (its name), coefficients, static (the term of each level, in order of
+    level), condition (of the previous-sample terms within the levels) and the rms of what the
+    fit leaves.
     """
     response = np.asarray(response, float)
     labels = np.asarray(labels)
@@ -58,8 +58,6 @@ def fit(response, labels, previous, memory=None):
             raise MeasurementError(f"{name} has {values.size} samples where the residue has {response.size}")
     if not np.all(np.isfinite(response)) or not all(np.all(np.isfinite(v)) for v in columns.values()):
         raise MeasurementError("a record holds a missing or non-finite sample")
-    if memory is not None and memory not in columns:
-        raise MeasurementError(f"no previous-sample term named {memory}")
 
     levels, index, counts = np.unique(labels, return_inverse=True, return_counts=True)
     if np.any(counts < MINIMUM_PER_LEVEL):
@@ -88,11 +86,8 @@ def fit(response, labels, previous, memory=None):
     coefficients = dict(zip(names, solution[levels.size:]))
     left = response - design @ solution
     worst = max(coefficients, key=lambda name: abs(coefficients[name]))
-    chosen = worst if memory is None else memory
     return {
-        "gamma": float(STAGE_GAIN * abs(coefficients[chosen])),
-        "term": chosen,
-        "largest": float(STAGE_GAIN * abs(coefficients[worst])),
+        "gamma": float(STAGE_GAIN * abs(coefficients[worst])),
         "worst": worst,
         "coefficients": {name: float(value) for name, value in coefficients.items()},
         "static": [float(value) for value in solution[:levels.size]],
@@ -127,7 +122,7 @@ def pair_gamma(stage_a, stage_b, vref):
             raise MeasurementError(f"{name} holds a decision outside -1, 0, +1")
     labels = group_levels(a["input"][1:])
     previous = {"stage_a_previous": a["residue"][:-1], "stage_b_previous": b["residue"][:-1]}
-    first = fit(a["residue"][1:], labels, previous, memory="stage_b_previous")
+    first = fit(a["residue"][1:], labels, previous)
     error_b = b["residue"] - (STAGE_GAIN * a["residue"] - b["decision"] * vref)
     second = fit(error_b[1:], labels, previous)
     return first, second
