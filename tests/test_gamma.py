@@ -98,14 +98,34 @@ def test_static_terms_follow_the_levels():
     assert first["static"] == pytest.approx(list(ideal), abs=1e-9)
 
 
-def test_bench_levels_straddle_stage_b_thresholds():
+def test_bench_levels_straddle_stage_b_thresholds_with_margin():
     levels = np.asarray(generate.GAMMA_LEVELS) * VREF
     decisions = np.where(levels > VREF / 4, 1, np.where(levels < -VREF / 4, -1, 0))
     residue = 2 * levels - decisions * VREF
     assert len(levels) >= 7
     for threshold in (VREF / 4, -VREF / 4):
-        assert np.any((residue > threshold) & (np.abs(residue) < VREF / 2))
-        assert np.any((residue < threshold) & (np.abs(residue) < VREF / 2) & (np.sign(residue) == np.sign(threshold)))
+        inner = (np.sign(residue) != -np.sign(threshold)) & (np.abs(residue) < VREF / 4)
+        outer = np.abs(residue) > VREF / 4
+        assert np.any(inner & (residue * np.sign(threshold) > 0)) or np.any(residue == 0)
+        assert np.any(outer & (np.sign(residue) == np.sign(threshold)))
+    assert np.min(np.abs(np.abs(levels) - VREF / 4)) >= 0.1 * VREF
+    assert np.min(np.abs(np.abs(residue) - VREF / 4)) >= 0.1 * VREF
+    assert np.max(np.abs(residue)) < VREF / 2
+
+
+def test_decision_changing_within_a_level_is_fitted_out():
+    a, b = synthetic_pair(bench_sequence(), VREF, memory_b={"stage_a_previous": 2.5e-4})
+    level = np.isclose(a["input"], 0.075 * VREF)
+    chosen = np.nonzero(level)[0][1]
+    # stage B decides +1 once where its threshold sits high, and its DAC step is 0.2 % long
+    b = dict(b, decision=b["decision"].copy(), residue=b["residue"].copy())
+    b["decision"][chosen] += 1
+    b["residue"][chosen] -= VREF * 1.002
+    first, second = pair_gamma(a, b, VREF)
+    assert second["step"] == pytest.approx(-2e-3 * VREF, rel=1e-3)
+    assert second["gamma"] == pytest.approx(5e-4, rel=1e-3)
+    assert first["step"] is None
+    assert first["gamma"] < TIGHT
 
 
 def test_collinear_level_set_fails():

@@ -40,13 +40,14 @@ def group_levels(values, tolerance=LEVEL_TOLERANCE):
     return labels
 
 
-def fit(response, labels, previous):
+def fit(response, labels, previous, decision=None):
     """Least-squares fit of one stage's response with one static term a level and the previous-sample terms.
 
-    previous maps a name to a previous-sample residue. Returns gamma (G times the largest
-    |coefficient|), worst (its name), coefficients, static (the term of each level, in order of
-    level), condition (of the previous-sample terms within the levels) and the rms of what the
-    fit leaves.
+    previous maps a name to a previous-sample residue. A decision that changes within a level
+    adds one term for the error of the DAC step; otherwise the static terms already hold it.
+    Returns gamma (G times the largest |coefficient|), worst (its name), coefficients, static
+    (the term of each level, in order of level), step (the DAC term or None), condition (of the
+    terms that vary within the levels) and the rms of what the fit leaves.
     """
     response = np.asarray(response, float)
     labels = np.asarray(labels)
@@ -63,18 +64,23 @@ def fit(response, labels, previous):
     if np.any(counts < MINIMUM_PER_LEVEL):
         short = ", ".join(str(level) for level in levels[counts < MINIMUM_PER_LEVEL])
         raise MeasurementError(f"fewer than {MINIMUM_PER_LEVEL} samples at level {short}")
-    names = list(columns)
-    if response.size < levels.size + len(names) + 2:
-        raise MeasurementError(f"{response.size} samples are too few for {levels.size + len(names)} terms")
+    if decision is not None:
+        decision = np.asarray(decision, float)
+        if decision.shape != response.shape or not np.all(np.isfinite(decision)):
+            raise MeasurementError("the decisions do not match the residues")
+        if any(np.ptp(decision[index == level]) > 0 for level in range(levels.size)):
+            columns["decision"] = decision
+    if response.size < levels.size + len(columns) + 2:
+        raise MeasurementError(f"{response.size} samples are too few for {levels.size + len(columns)} terms")
 
     # the static terms are fitted first, so the previous-sample terms only see what varies within a level
-    matrix = np.column_stack([columns[name] for name in names])
+    matrix = np.column_stack([columns[name] for name in columns])
     means = np.array([matrix[index == level].mean(axis=0) for level in range(levels.size)])
     within = matrix - means[index]
     spread = np.sqrt((within ** 2).mean(axis=0))
     scale = np.sqrt((matrix ** 2).mean(axis=0))
     if np.any(spread <= 1e-9 * np.maximum(scale, 1e-12)):
-        flat = [name for name, value, size in zip(names, spread, scale) if value <= 1e-9 * max(size, 1e-12)]
+        flat = [name for name, value, size in zip(columns, spread, scale) if value <= 1e-9 * max(size, 1e-12)]
         raise MeasurementError(f"no variation within the levels: {', '.join(flat)}")
     condition = float(np.linalg.cond(within / spread))
     if not np.isfinite(condition) or condition > CONDITION_LIMIT:
@@ -83,7 +89,8 @@ def fit(response, labels, previous):
     indicators = (index[:, None] == np.arange(levels.size)[None, :]).astype(float)
     design = np.column_stack([indicators, matrix])
     solution, *_ = np.linalg.lstsq(design, response, rcond=None)
-    coefficients = dict(zip(names, solution[levels.size:]))
+    coefficients = dict(zip(columns, solution[levels.size:]))
+    step = coefficients.pop("decision", None)
     left = response - design @ solution
     worst = max(coefficients, key=lambda name: abs(coefficients[name]))
     return {
@@ -91,6 +98,7 @@ def fit(response, labels, previous):
         "worst": worst,
         "coefficients": {name: float(value) for name, value in coefficients.items()},
         "static": [float(value) for value in solution[:levels.size]],
+        "step": None if step is None else float(step),
         "condition": condition,
         "rms_left": float(np.sqrt(np.mean(left ** 2))),
     }
@@ -122,9 +130,9 @@ def pair_gamma(stage_a, stage_b, vref):
             raise MeasurementError(f"{name} holds a decision outside -1, 0, +1")
     labels = group_levels(a["input"][1:])
     previous = {"stage_a_previous": a["residue"][:-1], "stage_b_previous": b["residue"][:-1]}
-    first = fit(a["residue"][1:], labels, previous)
+    first = fit(a["residue"][1:], labels, previous, a["decision"][1:])
     error_b = b["residue"] - (STAGE_GAIN * a["residue"] - b["decision"] * vref)
-    second = fit(error_b[1:], labels, previous)
+    second = fit(error_b[1:], labels, previous, b["decision"][1:])
     return first, second
 
 
