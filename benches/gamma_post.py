@@ -25,6 +25,8 @@ except (MeasurementError, KeyError, OSError) as problem:
 
 for name, fit in (("stage 1", first), ("stage 2", second)):
     terms = ", ".join(f"{term} {value:.3g}" for term, value in fit["coefficients"].items())
+    if fit["step"] is not None:
+        terms += f", DAC step {fit['step'] * 1e3:.3f} mV"
     print(f"note: {name} coefficients {terms}; largest term {fit['worst']}; "
           f"condition {fit['condition']:.3g}, rms left {fit['rms_left'] * 1e6:.1f} uV")
 print(f"gamma_abs = {first['gamma']:.4g}")

@@ -176,3 +176,21 @@ Phase generator with one gate from tap to line stopped the pair benches
    -0.95 Vref. The same decks had run gamma at tt and the residue of sample 1 at ss_cold through
    on the first-cut phase generator. The first-cut phase generator is back; the cause of the
    stops with the faster one has not been traced yet.
+
+Static error of the transfer read as memory
+   The first gamma fit gave each stage one gain, one decision and one offset term over the 20
+   samples. The static error of the transfer at seven levels does not lie on that line, and the
+   part that it leaves correlates with the previous-sample residues of a short seeded sequence,
+   so a pair with no memory and 0.1 mV rms of static error read gamma = 3.8e-4. Each stage is
+   now fitted with one static term for each input level, stage B on its error against the ideal
+   transfer of what it sampled, and the previous-sample terms only see what varies within a
+   level.
+
+Stage B decisions that changed within a gamma level
+   The first gamma levels put stage A's residue at plus and minus 80 and 120 mV, 20 mV from stage
+   B's thresholds. At ss_cold the stage B comparators sit about 18 mV outward there (pending item
+   subadc_offset), so one level decided 0 at 118.6 mV in all three samples and another changed
+   its decision between samples. The DAC step error then entered the fit of stage B, which left
+   255 uV rms unfitted against 58 uV at tt. The levels now keep stage A's residue at 0, 40, 60 and
+   160 mV (both signs), 40 mV or more from every threshold of both stages, and a decision that
+   still changes within a level gets one DAC step term in the fit.
