@@ -87,25 +87,29 @@ def residue(search_temp=None):
     chip cools. Every reset restores the corner's .temp, so the search runs carry their own
     temperature and the measurement after the last reset runs at the corner's.
     """
-    # the settling sample follows a held cycle and is followed by no step, so that neither its
-    # input corners nor its fine grid move a time point of the measured samples
-    sequence = [0.0] * WARMUP + RESIDUE_LEVELS + [None, SETTLING_LEVEL]
+    sequence = [0.0] * WARMUP + RESIDUE_LEVELS
     if search_temp is None:
         title = "residue: stage 1 residue across the span after the OTA 1 trim search"
+        # the settling sample follows a held cycle and is followed by no step, so that neither its
+        # input corners nor its fine grid move a time point of the measured samples
+        sequence += [None, SETTLING_LEVEL]
     else:
         title = f"residue_drift: stage 1 residue with the OTA 1 trim searched at {search_temp} C"
     lines = fixture(title, sequence)
-    amplify = (len(sequence) + 1) * deck.PERIOD
-    lines += deck.window_grid(amplify - deck.PERIOD / 2 + GRID_STOP, amplify, SETTLING_SPACING)
+    nodes = " ".join(PAIR_NODES)
+    stop = stop_time(len(RESIDUE_LEVELS))
+    if search_temp is None:
+        stop = (len(sequence) + 1) * deck.PERIOD
+        lines += deck.window_grid(stop - deck.PERIOD / 2 + GRID_STOP, stop, SETTLING_SPACING)
+        nodes += " v(xadc.amp2)"
+        stop += 3e-9
     run = f"tran 1n 100n 0 {MAX_STEP}"
     if search_temp is not None:
         run = f"option temp={search_temp}\n{run}"
     search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], run, "99n")
     lines += [".control", "set filetype=binary", "save v(xadc.xpair1.xcore.sump) v(xadc.xpair1.xcore.sumn)"]
     lines += search.rstrip().splitlines()
-    nodes = " ".join(PAIR_NODES + ["v(xadc.amp2)"])
-    lines += ["save " + nodes, f"tran 1n {amplify + 3e-9:.9g} 0 {MAX_STEP}",
-              "write residue.raw " + nodes, ".endc", ".end"]
+    lines += ["save " + nodes, f"tran 1n {stop:.9g} 0 {MAX_STEP}", "write residue.raw " + nodes, ".endc", ".end"]
     return lines
 
 

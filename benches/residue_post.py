@@ -20,11 +20,13 @@ WARMUP = 4
 
 
 def settling(path, vddd):
-    """Time constants of stage 1 in its last amplify phase, which the deck gives to the settling level."""
+    """Time constants of stage 1 in its last amplify phase, which the deck gives to the settling level.
+
+    The drift deck saves no amplify phase and has no settling cycle, which gives None.
+    """
     vectors = read_raw(path)
-    for name in ("v(xadc.amp2)", "v(xadc.p1e)", "v(xadc.p2e)", "v(xadc.o1p)", "v(xadc.o1n)"):
-        if name not in vectors:
-            raise MeasurementError(f"{path} has no {name}")
+    if "v(xadc.amp2)" not in vectors:
+        return None
     time = vectors["time"]
     starts = crossings(time, vectors["v(xadc.amp2)"], vddd / 2, "rise")
     ends = crossings(time, vectors["v(xadc.p2e)"], vddd / 2, "fall")
@@ -50,13 +52,15 @@ try:
     stage = {key: np.asarray(value)[:count] for key, value in stage.items()}
     ideal = 2 * stage["input"] - stage["decision"] * VREF
     error = error_percent(stage["residue"], ideal, 2 * VREF)
-    constants, amplify = settling(folder / "residue.raw", vddd)
+    settled = settling(folder / "residue.raw", vddd)
 except (MeasurementError, KeyError, OSError, IndexError) as problem:
     print(f"residue_post: {problem}")
     sys.exit(1)
 
 for value, decision, measured, wanted in zip(stage["input"], stage["decision"], stage["residue"], ideal):
     print(f"note: input {value * 1e3:8.2f} mV  d {decision:+d}  residue {measured * 1e3:8.2f} mV  error {(measured - wanted) * 1e3:+.3f} mV")
-print(f"note: net amplify time {amplify * 1e9:.2f} ns, closed-loop time constant {amplify / constants * 1e9:.3f} ns at {SETTLING_LEVEL:g} Vref")
 print(f"error_pct = {error:.4f}")
-print(f"settling_constants = {constants:.3f}")
+if settled is not None:
+    constants, amplify = settled
+    print(f"note: net amplify time {amplify * 1e9:.2f} ns, closed-loop time constant {amplify / constants * 1e9:.3f} ns at {SETTLING_LEVEL:g} Vref")
+    print(f"settling_constants = {constants:.3f}")

@@ -194,3 +194,19 @@ Stage B decisions that changed within a gamma level
    255 uV rms unfitted against 58 uV at tt. The levels now keep stage A's residue at 0, 40, 60 and
    160 mV (both signs), 40 mV or more from every threshold of both stages, and a decision that
    still changes within a level gets one DAC step term in the fit.
+
+Input steps inside stage 1's amplify phase
+   The pair benches step their input 75 ns into each period, which falls inside stage 1's
+   amplify phase. The step reaches the OTA through the open input switches and bends the
+   residue's approach to its final value, so at ss_cold (mismatch sample 1) a time constant
+   fitted on the measured levels read 4.4 to 6.0 ns against 5.77 ns on a clean record. The
+   residue bench now ends with a settling cycle at -0.95 Vref that follows a held cycle and is
+   followed by no step, and only that cycle has the fine breakpoint grid. The time points of
+   the measured levels are unchanged by it.
+
+Stage 1 settles in about 7 time constants at ss_cold
+   In the residue bench at ss_cold (mismatch sample 1) the residue of -0.95 Vref approaches its
+   final value with a closed-loop time constant of 5.77 ns, which is 7.2 time constants in the
+   41.41 ns net amplify time against the 12 of the budget. The part left at the sampling edge is
+   about 0.3 mV (0.04 % of span), inside the settling share of the residue budget, but the
+   margin for the crossings is gone. This is open.
