@@ -73,7 +73,7 @@ def fit(response, labels, previous, decision=None):
     if response.size < levels.size + len(columns) + 2:
         raise MeasurementError(f"{response.size} samples are too few for {levels.size + len(columns)} terms")
 
-    # the static terms are fitted first, so the previous-sample terms only see what varies within a level
+    # the static terms take every level mean, so conditioning is judged on what varies within a level
     matrix = np.column_stack([columns[name] for name in columns])
     means = np.array([matrix[index == level].mean(axis=0) for level in range(levels.size)])
     within = matrix - means[index]
