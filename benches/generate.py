@@ -69,10 +69,7 @@ def transient(count):
 
 
 def gamma():
-    # the warmup uses every decision of both stages once, because the first use of a DAC state
-    # at ss_cold leaves an error that the fit would read as memory
-    warmup = [0.7, -0.7] + [0.0] * (WARMUP - 2)
-    sequence = warmup + list(level_sequence(GAMMA_LEVELS, GAMMA_REPEATS, GAMMA_SEED))
+    sequence = [0.0] * WARMUP + list(level_sequence(GAMMA_LEVELS, GAMMA_REPEATS, GAMMA_SEED))
     lines = fixture("gamma: pair 1 inside the adc, seeded input levels", sequence)
     lines += [".control", "set filetype=binary", "save " + " ".join(PAIR_NODES),
               transient(len(sequence) - WARMUP),

@@ -210,3 +210,11 @@ Stage 1 settles in about 7 time constants at ss_cold
    41.41 ns net amplify time against the 12 of the budget. The part left at the sampling edge is
    about 0.3 mV (0.04 % of span), inside the settling share of the residue budget, but the
    margin for the crossings is gone. This is open.
+
+Memory at ss_cold that is not linear in the previous residue
+   With one static term a level, stage 2's error in the gamma bench at ss_cold still leaves
+   about 250 uV rms unfitted, against 29 uV at tt. At +0.7 Vref it reads 0.38 mV after a sample
+   at 0 V and 1.72 mV after samples at -0.45 and -0.075 Vref, whose previous residues have
+   opposite signs. A warmup that used every decision of both stages first changed none of it,
+   so it is not the first use of a DAC state. The cause has not been traced. It belongs to the
+   gamma miss at ss_cold and is open with it.
