@@ -36,3 +36,23 @@ def test_grid_rejects_a_window_outside_half_a_period(window):
 def test_sine_offset_is_split_with_the_right_sign():
     positive, negative = deck.sine_input("amplitude", 1e5, 0, 0, offset=0.4e-3)[:2]
     assert "sin(0.6002 " in positive and "sin(0.5998 " in negative
+
+
+def test_window_grid_puts_one_corner_each_spacing_once():
+    lines = deck.window_grid(1.66e-6, 1.7e-6, 0.2e-9)
+    words = " ".join(line.lstrip("+ ") for line in lines[:-1]).split("pwl(")[1].rstrip(")").split()
+    moments = [float(word) for word in words[0::2]]
+    assert moments[0] == 0 and moments[1] == pytest.approx(1.66e-6)
+    assert moments[-1] == pytest.approx(1.7e-6)
+    assert len(moments) == 1 + 201
+    assert max(b - a for a, b in zip(moments[1:], moments[2:])) == pytest.approx(0.2e-9)
+    assert "r=" not in lines[-2]
+    with pytest.raises(MeasurementError):
+        deck.window_grid(2e-9, 1e-9, 0.2e-9)
+
+
+def test_held_level_sets_no_corner():
+    held = deck.level_input([0.1, None, -0.1], 75e-9)[0]
+    stepped = deck.level_input([0.1, 0.1, -0.1], 75e-9)[0]
+    assert "1.75e-07" not in held and "1.75e-07" in stepped
+    assert "2.75e-07 0.650000 2.755e-07 0.550000" in held
