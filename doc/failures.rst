@@ -187,13 +187,15 @@ Static error of the transfer read as memory
    level.
 
 Stage B decisions that changed within a gamma level
-   The first gamma levels put stage A's residue at plus and minus 80 and 120 mV, 20 mV from stage
-   B's thresholds. At ss_cold the stage B comparators sit about 18 mV outward there (pending item
+   The gamma levels put stage A's residue at plus and minus 80 and 120 mV, 20 mV from stage B's
+   thresholds. At ss_cold the stage B comparators sit about 18 mV outward there (pending item
    subadc_offset), so one level decided 0 at 118.6 mV in all three samples and another changed
-   its decision between samples. The DAC step error then entered the fit of stage B, which left
-   255 uV rms unfitted against 58 uV at tt. The levels now keep stage A's residue at 0, 40, 60 and
-   160 mV (both signs), 40 mV or more from every threshold of both stages, and a decision that
-   still changes within a level gets one DAC step term in the fit.
+   its decision between samples. Each DAC step error then entered the per-level fit of stage B.
+   A decision that changes within a level now gets one DAC step term in the fit (2.65 mV in that
+   record). Levels 40 mV or more from every threshold of both stages (0, 0.075, 0.45 and 0.7
+   Vref, both signs) were tried and put back, because the gamma bench then stopped with
+   'timestep too small' at ff_hot, 0.64 ns after the falling clock edge 750 ns into the run,
+   where the first level set runs through.
 
 Input steps inside stage 1's amplify phase
    The pair benches step their input 75 ns into each period, which falls inside stage 1's
@@ -213,8 +215,8 @@ Stage 1 settles in about 7 time constants at ss_cold
 
 Memory at ss_cold that is not linear in the previous residue
    With one static term a level, stage 2's error in the gamma bench at ss_cold still leaves
-   about 250 uV rms unfitted, against 29 uV at tt. At +0.7 Vref it reads 0.38 mV after a sample
-   at 0 V and 1.72 mV after samples at -0.45 and -0.075 Vref, whose previous residues have
-   opposite signs. A warmup that used every decision of both stages first changed none of it,
-   so it is not the first use of a DAC state. The cause has not been traced. It belongs to the
-   gamma miss at ss_cold and is open with it.
+   about 250 uV rms unfitted, against 29 to 58 uV at tt. With the trial levels named above it
+   read 0.38 mV at +0.7 Vref after a sample at 0 V and 1.72 mV after samples at -0.45
+   and -0.075 Vref, whose previous residues have opposite signs. A warmup that used every
+   decision of both stages first changed none of it, so it is not the first use of a DAC state.
+   The cause has not been traced. It belongs to the gamma miss at ss_cold and is open with it.
