@@ -22,7 +22,7 @@ CHANGE = 75e-9
 GAMMA_LEVELS = [0.0, 0.1, -0.1, 0.35, -0.35, 0.7, -0.7]
 GAMMA_REPEATS, GAMMA_SEED = 3, 11
 RESIDUE_LEVELS = [-0.95, -0.6, -0.26, -0.24, -0.1, 0.0, 0.1, 0.24, 0.26, 0.6, 0.95]
-SETTLING_LEVEL, SETTLING_SPACING = -0.95, 0.2e-9
+SETTLING_LEVEL, SETTLING_SPACING = -0.95, 0.5e-9
 PSRR_LEVEL, PSRR_SAMPLES = 0.05, 20
 PAIR_NODES = ["v(vinp)", "v(vinn)", "v(xadc.p1e)", "v(xadc.p2e)", "v(xadc.o1p)", "v(xadc.o1n)",
               "v(d1h)", "v(d1l)", "v(d2h)", "v(d2l)"]
