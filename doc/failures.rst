@@ -176,3 +176,47 @@ Phase generator with one gate from tap to line stopped the pair benches
    -0.95 Vref. The same decks had run gamma at tt and the residue of sample 1 at ss_cold through
    on the first-cut phase generator. The first-cut phase generator is back; the cause of the
    stops with the faster one has not been traced yet.
+
+Static error of the transfer read as memory
+   The first gamma fit gave each stage one gain, one decision and one offset term over the 20
+   samples. The static error of the transfer at seven levels does not lie on that line, and the
+   part that it leaves correlates with the previous-sample residues of a short seeded sequence,
+   so a pair with no memory and 0.1 mV rms of static error read gamma = 3.8e-4. Each stage is
+   now fitted with one static term for each input level, stage B on its error against the ideal
+   transfer of what it sampled, and the previous-sample terms only see what varies within a
+   level.
+
+Stage B decisions that changed within a gamma level
+   The gamma levels put stage A's residue at plus and minus 80 and 120 mV, 20 mV from stage B's
+   thresholds. At ss_cold the stage B comparators sit about 18 mV outward there (pending item
+   subadc_offset), so one level decided 0 at 118.6 mV in all three samples and another changed
+   its decision between samples. Each DAC step error then entered the per-level fit of stage B.
+   A decision that changes within a level now gets one DAC step term in the fit (2.65 mV in that
+   record). Levels 40 mV or more from every threshold of both stages (0, 0.075, 0.45 and 0.7
+   Vref, both signs) were tried and put back, because the gamma bench then stopped with
+   'timestep too small' at ff_hot, 0.64 ns after the falling clock edge 750 ns into the run,
+   where the first level set runs through.
+
+Input steps inside stage 1's amplify phase
+   The pair benches step their input 75 ns into each period, which falls inside stage 1's
+   amplify phase. The step reaches the OTA through the open input switches and bends the
+   residue's approach to its final value, so at ss_cold (mismatch sample 1) a time constant
+   fitted on the measured levels read 4.4 to 6.0 ns against 5.77 ns on a clean record. The
+   residue bench now ends with a settling cycle at -0.95 Vref that follows a held cycle and is
+   followed by no step, and only that cycle has the fine breakpoint grid. The time points of
+   the measured levels are unchanged by it.
+
+Stage 1 settles in about 7 time constants at ss_cold
+   In the residue bench at ss_cold (mismatch sample 1) the residue of -0.95 Vref approaches its
+   final value with a closed-loop time constant of 5.77 ns, which is 7.2 time constants in the
+   41.41 ns net amplify time against the 12 of the budget. The part left at the sampling edge is
+   about 0.3 mV (0.04 % of span), inside the settling share of the residue budget, but the
+   margin for the crossings is gone. This is open.
+
+Memory at ss_cold that is not linear in the previous residue
+   With one static term a level, stage 2's error in the gamma bench at ss_cold still leaves
+   about 250 uV rms unfitted, against 29 to 58 uV at tt. With the trial levels named above it
+   read 0.38 mV at +0.7 Vref after a sample at 0 V and 1.72 mV after samples at -0.45
+   and -0.075 Vref, whose previous residues have opposite signs. A warmup that used every
+   decision of both stages first changed none of it, so it is not the first use of a DAC state.
+   The cause has not been traced. It belongs to the gamma miss at ss_cold and is open with it.
