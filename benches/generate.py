@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from pairshare import deck  # noqa: E402
 from pairshare.gamma import level_sequence  # noqa: E402
 from pairshare.loop import middlebrook_control  # noqa: E402
+from pairshare.stress import mos_devices, netlist_text  # noqa: E402
 from pairshare.trim import linear_control  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -109,6 +110,35 @@ def psrr():
     lines += [".control", "set filetype=binary", "save " + " ".join(PAIR_NODES),
               transient(PSRR_SAMPLES + 1),
               "write psrr.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
+    return lines
+
+
+STRESS_LEVEL, STRESS_CYCLES = 1.2, 16
+SUPPLY_RAMP = 100e-9
+FIXTURE_TOP = "xadc vinp vinn clk rst_en refp refn t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 d1h d1l d2h d2l vdda vddd 0 pair_front"
+
+
+def stress_nodes():
+    """Every node that a MOS device of the fixture's two pair cores touches, as the post script finds them."""
+    text = "\n".join([netlist_text(HERE.parent / "spice" / "pair_core.spice"), netlist_text(HERE.parent / "spice" / "pair.spice"),
+                      netlist_text(HERE / "pair_front.spice"), FIXTURE_TOP])
+    nodes = set()
+    for _, drain, gate, source in mos_devices(text, cells=["pair_core"]):
+        nodes.update(node for node in (drain, gate, source) if node != "0")
+    return sorted(nodes)
+
+
+def stress():
+    """Both supplies ramped in 100 ns at power-up, then the input alternating at 1.2 times full scale."""
+    sequence = [STRESS_LEVEL * (1 - 2 * (index % 2)) for index in range(STRESS_CYCLES)]
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})"
+    lines = fixture("stress: pair 1 through a 100 ns supply ramp and a 1.2 times overranged input", sequence,
+                    supply=f"vsupply_a vdda_source 0 {ramp}")
+    lines[lines.index("vsupply_d vddd_source 0 {vddd}")] = f"vsupply_d vddd_source 0 pwl(0 0 {SUPPLY_RAMP:g} {{vddd}})"
+    assert lines[-5] == FIXTURE_TOP
+    saves = textwrap.wrap(" ".join(f"v({node})" for node in stress_nodes()), 90, break_long_words=False)
+    lines += [".control", "set filetype=binary"] + ["save " + part for part in saves]
+    lines += [f"tran 1n {(STRESS_CYCLES + 1) * deck.PERIOD:.9g} 0 {MAX_STEP}", "write stress.raw", ".endc", ".end"]
     return lines
 
 
@@ -213,7 +243,7 @@ def stability():
 
 def main():
     decks = {"gamma": gamma, "residue": residue, "residue_drift": lambda: residue(DRIFT_SEARCH_TEMP),
-             "psrr": psrr, "stability": stability}
+             "psrr": psrr, "stability": stability, "stress": stress}
     for name, build in decks.items():
         (HERE / f"{name}.sp").write_text("\n".join(build()) + "\n")
 

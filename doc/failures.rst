@@ -176,3 +176,30 @@ Phase generator with one gate from tap to line stopped the pair benches
    -0.95 Vref. The same decks had run gamma at tt and the residue of sample 1 at ss_cold through
    on the first-cut phase generator. The first-cut phase generator is back; the cause of the
    stops with the faster one has not been traced yet.
+
+Bootstrap kick lost to its keeper at ss_cold
+   In the first gate bootstrap for the mid-rail switches, the kick device and the keeper that
+   holds the transfer device off were both 0.5 um. At ss_cold the keeper's current flowed
+   through the kick device into the floating bottom plate, which rose to 0.47 V until the kick
+   device cut off, and the gate never left vss. The keeper is now a 0.3 um / 0.5 um device and
+   the kick device 1 um.
+
+Boost capacitor too small for the gate load
+   With the boost capacitor at about twice the gate load (about 75 fF against two 4 um devices),
+   the gate rode only 0.6 vdda above its source (0.73 V at tt) and a 3 um DAC-zero device read
+   2.3 kohm at 0.8 V. Each capacitor is now about four times its gate load (the side parameter
+   of gate_boost), which gives 0.78 V above the source at ss_cold and 1.03 V at ff_hot.
+
+Bootstrap terminals above 1.32 V at turn-on and turn-off
+   The stress bench at ff_hot read 1.70 V on the gate bootstraps. At turn-on the bottom plate
+   floated while the top plate charged the gate, so the pair fell together and the bottom plate
+   went to -0.38 V, which put 1.70 V from the phase line to the bottom plate across the kick
+   device. The kick current also lifted the top plate above vdda while the gate was still at
+   vss. At turn-off the discharge device pulled the middle node of the protected path to vss
+   ahead of a 2 V gate. The bottom plate is now held by a 2 um device whose gate follows onb
+   through 50 kohm (a diode-connected PMOS gives the fast edge at turn-off), the transfer
+   device is 0.5 um, so the gate takes its charge while the bottom plate is held, and the
+   discharge device is 0.5 um under a 2 um protection device, so the bottom plate carries most
+   of the turn-off. A fixture of two bootstraps at ff_hot with outputs stepping between 0.1 and
+   0.95 V then read 1.395 V at worst, in the transfer device at turn-on (the top plate 30 mV
+   above vdda and the gate 40 mV below vss by coupling from the phase edges).

@@ -94,6 +94,23 @@ About 1.5 ns after that edge rst rises for about 3.5 ns at tt, and the sampling 
 stage that uses the OTA next rise with it, so the output short also clears that stage's
 capacitors. The amplify phase starts about 0.56 ns after rst ends at tt.
 
+Every switch that carries 0.4 to 0.8 V is an NMOS device whose gate is lifted about 0.8 vdda
+above its source node by its own bootstrap (spice/gate_boost.spice). No gate rail above vdda is
+shared. The stage-1 input switch has its own boosted circuit (spice/boost_switch.spice).
+
+| Switch | Devices | Bootstrap source node | Phase |
+|---|---|---|---|
+| output short | two 6 um devices in series | their middle node | rst |
+| stage-B sampling of Cs, stage-A flip-around | one 4 um device each, per side | outp, outn | p2 |
+| DAC zero of stage A, of stage B | one 3 um device per side | vcmo | daz, dbz |
+
+Stage B's feedback capacitors are wired to fbp and fbn, because their bottom plates sit on the
+outputs both while the stage samples (p2) and while it amplifies (amp1), and the sample is taken
+when p2e opens the top plates. Stage A's flip-around switches close with p2 at the start of rst,
+while its top plates float, so they share the sampling bootstrap on each output. The gate rises
+to about 0.8 vdda before the bootstrap rides up with its source, so the voltage left across a
+switch when it closes is reduced before the gate is lifted.
+
 The phases are decoded from the taps of an RC delay line (four rppd and cap_cmim sections, each
 followed by two inverters) and driven by inverter chains. The intervals below come from the
 phase_gen bench (benches/phase_gen.sp, the phases loaded by the wires and switch gates of the
@@ -142,11 +159,11 @@ Verilog and the IHP SG13G2 kit under PDK_ROOT.
 | `make` | runs the whole converter at typical and prints its figures |
 | `make check` | installs what it uses, runs pytest, runs `signoff run` on each configuration under signoff/ and prints signoff/pending (CI runs this) |
 | `make corners` | the converter at ss_cold and ff_hot |
-| `make decks` | regenerates benches/gamma.sp, residue.sp, residue_drift.sp, psrr.sp and stability.sp |
+| `make decks` | regenerates benches/gamma.sp, residue.sp, residue_drift.sp, psrr.sp, stability.sp and stress.sp |
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: pair_core (with ota, boost_switch), subadc (with strongarm), flash, ref_ladder, phase_gen, bias_gen, and the levels pair and adc |
+| spice/ | one block a file: pair_core (with ota, boost_switch, gate_boost), subadc (with strongarm), flash, ref_ladder, phase_gen, bias_gen, and the levels pair and adc |
 | rtl/ | correction.sv |
 | benches/ | ngspice decks and the command bench of the converter |
 | python/pairshare/ | measurements: gamma, settling, spectrum, linearity, start-up, codes, trim search, loop gain |
