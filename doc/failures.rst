@@ -203,3 +203,11 @@ Bootstrap terminals above 1.32 V at turn-on and turn-off
    of the turn-off. A fixture of two bootstraps at ff_hot with outputs stepping between 0.1 and
    0.95 V then read 1.395 V at worst, in the transfer device at turn-on (the top plate 30 mV
    above vdda and the gate 40 mV below vss by coupling from the phase edges).
+
+vcmi reservoir sized from the first-cut dip
+   The first cut's 2 pF on vcmi moved 10 to 12 mV at each rst in the pair fixture at ss_cold,
+   and a 30 pF reservoir still moved 1.3 to 1.4 mV at tt at the rst after the falling clk edge.
+   The charge comes from the output common mode, which falls 180 to 300 mV below vcmo between
+   the clk edge and rst, so stage B's bottom plates move while its top plates connect to vcmi.
+   The reservoir is now 59 pF (eight 70 um cap_cmim cells), which held the move to 0.7 mV at tt.
+   The common-mode fall itself belongs to the OTA and is still open.

@@ -34,12 +34,17 @@ xmo3c ibias3 pbias_c vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=
 xmvp vcmi pbias_p vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 $ quarter units
 xmvc vcmi pbias_c vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 $ quarter units
 xrv vcmi vss vss rppd w=0.5u l=88u b=0 $ 0.25 V at 5 uA
-* Each rst and top-plate reset takes about 10 fC from vcmi for every pair core, because the output
-* common mode sits below vcmo. The reservoir keeps vcmi within 1 mV at rst and costs no power,
-* but it slows vcmi to about 2 us after power-up.
-xcv1 vcmi vss cap_cmim w=70u l=70u $ about 7.4 pF each, 30 pF in all
+* At each rst the stage that samples next connects its top plates here while its bottom plates
+* move to outputs whose common mode sits up to 180 mV below vcmo, which takes about 20 fC for
+* every pair core. The reservoir keeps vcmi within 1 mV at rst and costs no power, but with
+* the 50 kohm load it gives vcmi a 3 us time constant at power-up.
+xcv1 vcmi vss cap_cmim w=70u l=70u $ about 7.4 pF each, 59 pF in all
 xcv2 vcmi vss cap_cmim w=70u l=70u
 xcv3 vcmi vss cap_cmim w=70u l=70u
 xcv4 vcmi vss cap_cmim w=70u l=70u
+xcv5 vcmi vss cap_cmim w=70u l=70u
+xcv6 vcmi vss cap_cmim w=70u l=70u
+xcv7 vcmi vss cap_cmim w=70u l=70u
+xcv8 vcmi vss cap_cmim w=70u l=70u
 
 .ends bias_gen
