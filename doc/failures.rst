@@ -188,7 +188,8 @@ Boost capacitor too small for the gate load
    With the boost capacitor at about twice the gate load (about 75 fF against two 4 um devices),
    the gate rode only 0.6 vdda above its source (0.73 V at tt) and a 3 um DAC-zero device read
    2.3 kohm at 0.8 V. Each capacitor is now about four times its gate load (the side parameter
-   of gate_boost), which gives 0.78 V above the source at ss_cold and 1.03 V at ff_hot.
+   of gate_boost), which lifts the gate 0.84 to 0.91 V above the source at ss_cold and 0.97 to
+   1.05 V at ff_hot and ff_cold.
 
 Bootstrap terminals above 1.32 V at turn-on and turn-off
    The stress bench at ff_hot read 1.70 V on the gate bootstraps. At turn-on the bottom plate
