@@ -29,21 +29,19 @@ cw_rstb rstb 0 30f
 cw_ca ca 0 20f
 cw_cb cb 0 20f
 
-* gates of three pairs and the flash: switches, comparator tails and the sub-adc dac gating
+* gates of three pairs and the flash: switches, bootstrap inputs, comparator tails and the sub-adc dac gating
 * Gate widths are summed per line and taken at 1.3 fF/um (NMOS) and 1.1 fF/um (PMOS), the mean
 * gate capacitance over a full swing at tt with the channel near 0.6 V.
 cg_p1 p1 0 24f
 cg_p1b p1b 0 41f
 cg_p1e p1e 0 13f
-cg_p2 p2 0 56f
-cg_p2b p2b 0 87f
+cg_p2 p2 0 17f
+cg_p2b p2b 0 27f
 cg_p2e p2e 0 8f
-cg_amp1 amp1 0 59f
-cg_amp1b amp1b 0 40f
-cg_amp2 amp2 0 59f
-cg_amp2b amp2b 0 40f
-cg_rst rst 0 23f
-cg_rstb rstb 0 20f
+cg_amp1 amp1 0 36f
+cg_amp2 amp2 0 36f
+cg_rst rst 0 15f
+cg_rstb rstb 0 10f
 cg_ca ca 0 86f
 cg_cb cb 0 58f
 

@@ -159,6 +159,7 @@ Verilog and the IHP SG13G2 kit under PDK_ROOT.
 | `make` | runs the whole converter at typical and prints its figures |
 | `make check` | installs what it uses, runs pytest, runs `signoff run` on each configuration under signoff/ and prints signoff/pending (CI runs this) |
 | `make corners` | the converter at ss_cold and ff_hot |
+| `make crossings` | outside CI: phase_gen, stability, startup and residue at the crossings of the specification's ranges (long/crossings.toml) |
 | `make decks` | regenerates benches/gamma.sp, residue.sp, residue_drift.sp, psrr.sp, stability.sp and stress.sp |
 
 | Folder | Contents |
