@@ -184,8 +184,11 @@ plan.
      - 3 um / 6 um transmission gates are 11.4 kohm at 0.6 V at ss_cold, so rst leaves 16 to
        27 mV on the outputs and gamma reads 1.5e-3 and 2.2e-3.
      - serious
-     - A bootstrap for each mid-rail switch, at most 1.5 kohm over 0.4 to 0.8 V. Not built yet.
-     - gamma row at ss_cold (unmet)
+     - Each mid-rail switch is a gate-boosted NMOS device on its own bootstrap
+       (spice/gate_boost.spice). A switch fixture run by hand on the schematic read at most
+       882 ohm over 0.4 to 0.8 V at the three corners and five crossings, and rst left at most
+       0.1 mV on the outputs at its end at tt and ss_cold.
+     - gamma row at every corner
    * - 3
      - About 8 time constants in the amplify phase at tt and ss_cold, 6 at ss_hot.
      - serious
@@ -195,9 +198,8 @@ plan.
      - 19 samples for six terms: a pair with no memory and 0.1 mV rms of static error reads gamma
        3.8e-4.
      - serious
-     - One static term per level, stage B fitted on its error against its ideal transfer. Not
-       built yet.
-     - tests/test_gamma.py, to be extended
+     - One static term per level, stage B fitted on its error against its ideal transfer.
+     - tests/test_gamma.py (no memory with 1 mV of static nonlinearity reads under 2e-5)
    * - 5
      - The stability bench's 1 Gohm paths hold the OTA inputs at 0.344 V instead of vcmi, and the
        margin is read at mid-swing only.
@@ -210,8 +212,9 @@ plan.
        injected 1 nA into xadc.o3p.
      - serious
      - The 1 nA source is gone; the converter bench unbalances the circuit by a 0.2 mV offset
-       on its input source. vcmo from ref_ladder in startup.sp is not built yet.
-     - converter bench; startup bench (open)
+       on its input source. startup.sp takes vcmo from ref_ladder fed by the bench reference
+       through 10 ohm, and the pair inputs through 50 ohm.
+     - converter bench; startup bench
    * - 7
      - The whole converter cost 23 s a cycle on the reference machine, stopped once in 5 to 50
        cycles and ran outside CI.
@@ -224,8 +227,10 @@ plan.
    * - 8
      - vcmi comes from 50 kohm and 2 pF and dips 14 mV at every rst.
      - minor
-     - vcmi to move at most 1 mV at rst. Not built yet.
-     - vcmi_dip on the pending list
+     - A 59 pF cap_cmim reservoir on vcmi in bias_gen. The gamma deck run by hand on the
+       schematic showed 0.71 mV at tt and 0.52 mV at ss_cold after the first microsecond. The
+       reservoir gives vcmi a 3 us time constant at power-up.
+     - vcmi_startup and vcmi_charge on the pending list
    * - 9
      - The pending list quoted figures that the CI runs did not show and named a branch that is
        not in the repository.
@@ -243,15 +248,17 @@ plan.
      - With one static term per level, a free gain term for stage B is collinear with the
        previous-sample terms.
      - serious
-     - Stage B fitted on r_B - (2 r_A - d_B Vref). Not built yet.
-     - known-answer tests, to be written
+     - Stage B fitted on r_B - (2 r_A - d_B Vref), with one static term a level.
+     - tests/test_gamma.py (gamma_A 5e-4 with gamma_B 0 reads gamma_B under 2e-5, and the
+       stages swapped)
    * - 12
      - A shared boosted gate rail near 1.45 V puts more than 1.32 V across its drivers and across
        the switches at power-up.
      - serious
-     - A bootstrap for each switch with no device above vdda. Not built yet.
-     - largest terminal voltage printed by the converter bench, the 100 ns ramp and an overranged
-       input, not built yet
+     - A bootstrap for each switch, with no shared rail. Its own devices still reach 1.40 to
+       1.45 V at turn-on and turn-off, and devices of the first cut reach 1.55 to 1.58 V.
+     - terminal_voltage row of the stress bench (100 ns ramp and a 1.2 times overranged input),
+       unmet; the converter bench does not print it yet
    * - 13
      - 0.28 V above the 0.8 V swing edge cannot hold two PMOS saturation voltages with 50 mV
        margin each.

@@ -111,6 +111,12 @@ while its top plates float, so they share the sampling bootstrap on each output.
 to about 0.8 vdda before the bootstrap rides up with its source, so the voltage left across a
 switch when it closes is reduced before the gate is lifted.
 
+vcmi comes from bias_gen through about 50 kohm and is held by a 59 pF cap_cmim reservoir there
+(eight 70 um devices, about 39,200 um2), because each rst draws charge from it into the summing
+nodes and the top plates. It moves by about 0.7 mV at rst at tt once settled (gamma deck run by
+hand on the schematic), against 11 mV with the first cut's 2 pF. It costs no power, but gives
+vcmi a time constant of about 3 us after power-up.
+
 The phases are decoded from the taps of an RC delay line (four rppd and cap_cmim sections, each
 followed by two inverters) and driven by inverter chains. The intervals below come from the
 phase_gen bench (benches/phase_gen.sp, the phases loaded by the wires and switch gates of the
