@@ -307,3 +307,75 @@ clean-clone CI run (doc/failures.rst). The phase generator's review found no fau
      - The setup and hold check covers only the edges whose decisions enter a counted code. The
        comment and the failure note now say what the offset does.
      - converter bench
+
+Review of the gate-boosted switches
+-----------------------------------
+
+The gate-boosted mid-rail switches, stage B's feedback capacitors wired to the OTA outputs, the
+stage-A flip-around switches on the stage-B sampling bootstrap and the vcmi reservoir were
+reviewed by reading the netlists and by short pair_front runs of copies at tt, ss_cold and
+ff_hot (DC inputs, trim code 32, 0.1 ns maximum step). Charge conservation on the floating top
+plates, the order of the phase edges, stage A's feedback factor with stage B's capacitors on the
+outputs, and the output short (0.03 to 0.04 mV left at the end of rst at ss_cold and ff_hot)
+were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - When p1 or p2 falls, a bootstrap's bottom-plate pull-down turns on while its gate is still
+       high, so the lift device ties the source node to a plate falling to vss. Where that node
+       is an OTA output (gate_boost of the stage-B sampling, boost_switch of the next pair), the
+       output common mode falls 100 to 290 mV and the difference shrinks by 13 to 46 %, about
+       0.45 ns after the comparators that read it are clocked (ff_hot).
+     - serious
+     - Open. The gate must fall below its source before the bottom plate is released.
+     - bootstrap_turn_off on the pending list
+   * - 2
+     - Because of 1, a comparator's input is held only until p1 or p2 falls (0.48 ns at ff_hot,
+       0.96 ns at ss_cold), not until rst as the phase budget assumes. Stage 3 still decided
+       right at 40 mV overdrive; 10 mV was not run.
+     - serious
+     - Open. Fix 1, or measure the hold to the first edge that moves the output.
+     - comparator_hold on the pending list
+   * - 3
+     - The DAC-zero bootstrap is started by the amplify phase, so at ss_cold the Cs bottom plates
+       reach vcmo 1.4 ns into amplify and a zero decision loses about 1 ns of the 41.2 ns net
+       amplify time.
+     - serious
+     - Open. Take the zero from the reference switches (half of Cs to refp, half to refn), or
+       start the bootstrap from the decision during rst.
+     - dac_zero_late on the pending list; residue row
+   * - 4
+     - With the output common mode pulled down by 1, top plates holding a sample reach -0.08 V
+       (pair 1) to -0.18 V (pair 2) at ff_hot, and the off switches to vcmi leak 0.3 to 2.1 mV
+       at the stage output, depending on the signal. Nothing leaks at ss_cold, where the residue
+       row runs.
+     - minor
+     - Open. Fix 1.
+     - top_plate_leakage on the pending list
+   * - 5
+     - vcmi drops 1.4 to 1.5 mV at every falling-edge rst at ff_hot with two pair cores on it,
+       about 2 mV with the adc's three.
+     - minor
+     - Open. Fix 1, or a low-impedance vcmi as in 6.
+     - vcmi_charge on the pending list
+   * - 6
+     - 50 kohm and 59 pF give vcmi a 2.9 us time constant: 90 % at 6.8 us and within 1 mV at
+       16 us after power-up, while the start-up row times only the bias currents.
+     - serious
+     - Open. A divider of a few kohm or a follower for vcmi, and vcmi within 1 mV in the start-up
+       time.
+     - vcmi_startup on the pending list
+   * - 7
+     - The flash's dummy stage load uses transmission gates, so OTA 3 sees neither the lifted
+       bottom plates nor the discharge of 1, and pair_front does not represent pair 3.
+     - minor
+     - Open. Give the dummy the same input switch as a stage A.
+     - flash_dummy on the pending list

@@ -254,4 +254,25 @@ vcmi reservoir sized from the first-cut dip
    The charge comes from the output common mode, which falls 180 to 300 mV below vcmo between
    the clk edge and rst, so stage B's bottom plates move while its top plates connect to vcmi.
    The reservoir is now 59 pF (eight 70 um cap_cmim cells), which held the move to 0.7 mV at tt.
-   The common-mode fall itself belongs to the OTA and is still open.
+   The common-mode fall comes from the bootstraps' turn-off (the next entry), not from the CMFB,
+   and is still open.
+
+Bootstrap turn-off discharges the OTA output
+   When gate_boost or boost_switch turns off, its bottom-plate pull-down turns on while the gate
+   is still above its source, and the lift device then ties the source node to a plate that
+   falls to vss. Where that node is an OTA output, its common mode falls 100 to 290 mV and its
+   difference shrinks by 13 to 46 %, about 0.45 ns after the comparators that read it are
+   clocked (pair_front copies at ff_hot). The gate must fall below its source before the bottom
+   plate is released. Open.
+
+DAC zero lifted after amplify starts
+   The DAC-zero bootstrap is started by daz and dbz, which follow the amplify phase. At ss_cold
+   the Cs bottom plates reach vcmo only 1.4 ns into amplify, which costs about 1 ns of the
+   41.2 ns net amplify time for a zero decision. The zero can be taken from the reference
+   switches instead. Open.
+
+Floating top plates below vss at hot corners
+   With the output common mode pulled down, top plates that hold a sample reach -0.08 V
+   (stage 1) to -0.18 V (the next pair) at ff_hot, and the off switches to vcmi leak enough to
+   move the stage output by 0.3 to 2.1 mV, depending on the signal. Nothing leaks at ss_cold,
+   where the residue row is measured. Open.
