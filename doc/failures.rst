@@ -97,6 +97,16 @@ Breakpoint window too short at ss_cold
    finished. At ff_hot the converter still stopped 64 cycles into a segment, and the psrr bench
    of mismatch sample 2 1.05 us into its run. Those stops are open.
 
+   With the gate-boosted switches every psrr run finished in the clean-clone run at a291955, and
+   every converter segment at tt and ss_cold, but converter segment 0 at ff_hot stopped 0.70 us
+   in (cycle 7). A 10-cycle run of the same segment by hand had finished.
+
+trtol 7 in the converter stopped at ff_hot
+   With the pair decks' trtol of 7 in place of 4, a 12-cycle converter run at tt (mismatch
+   sample 1) gave the same decisions with 12 % fewer Newton iterations (2453 against 2798 a
+   cycle), but segment 0 at ff_hot then stopped with 'timestep too small' 0.80 us in, where
+   trtol 4 had run to 6.40 us. The converter keeps trtol 4.
+
 Operating points that did not converge
    With KLU and a 1 Tohm shunt on every node, the operating point failed at ss_cold (nodes that
    only capacitors reach, such as the boost capacitor's top and the capacitors' bottom plates

@@ -30,60 +30,66 @@ Every figure below comes from the schematic (with estimated wire loads), not fro
 an extracted layout. gamma, residue, residue_drift and psrr run on pair 1 inside its real
 surroundings (benches/pair_front.spice: phases, bias, ladder and the next stage's sampling
 network). Each figure comes from `signoff run signoff/adc.toml` in a clean clone (bash .ci/run)
-at commit 8b92ed5. Rows marked unmet stand in signoff/pending with their reasons.
+at commit a291955, with the gate-boosted mid-rail switches and the first cut's OTA. Rows marked
+unmet stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| whole converter, worst code error, 128 samples (1 LSB at tt with 2 samples, 2 LSB at every corner) | 1 LSB; samples 1 and 2: 1, 1 LSB | 1 LSB | not measured: ngspice stopped a segment 64 cycles in | met at tt and ss_cold, pending at ff_hot |
-| power (at most 3 mW at tt) | 0.61 mW (0.61, 0.61 mW in the samples) | | | met |
-| gamma, stage 1 / stage 2 (at most 5e-4) | 9.1e-5 / 1.6e-4 | 1.4e-3 / 2.1e-3 | 1.5e-4 / 1.5e-4 | unmet at ss_cold |
-| gamma without rst (rst_en low), stage 1 / stage 2 | 3.7e-2 / 6.1e-4 | 1.4e-2 / 5.1e-3 | 1.9e-2 / 1.3e-3 | comparison, from the fault run |
-| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.404, 0.585, 0.352, 0.416 % | | unmet |
-| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.516, 0.756, 0.465, 0.786 % | | unmet |
-| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -81.6, -83.4 | -72.8, -71.6 | -81.1, not measured (ngspice stopped at 1.05 us) | met where measured, pending at ff_hot sample 2 |
-| start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
-| phase margin, 2 amplify states (at least 60 deg) | 83.8, 83.2 deg | 88.7, 88.8 deg | 82.3, 81.5 deg | met |
-| CM phase margin, 2 amplify states (at least 45 deg) | 88.2, 87.8 deg | 99.7, 100.7 deg | 88.4, 88.0 deg | met |
-| phase budget: lead, shortest rst, rst to amplify, net amplify (0.2, 1.5 to 6, 0.2, 41 ns) | 0.63 ns, 3.35 ns, 0.56 ns, 43.7 ns | 0.96 ns, 4.60 ns, 0.79 ns, 41.18 ns | 0.48 ns, 2.71 ns, 0.44 ns, 45.1 ns | met (worst of each pair of edges) |
+| whole converter, worst code error, 128 samples (1 LSB at tt with 2 samples, 2 LSB at every corner) | 1 LSB; samples 1 and 2: 1, 1 LSB | 1 LSB | not measured: ngspice stopped a segment 7 cycles in | met at tt and ss_cold, pending at ff_hot |
+| power (at most 3 mW at tt) | 0.62 mW (0.62, 0.63 mW in the samples) | 0.53 mW | | met |
+| gamma, stage 1 / stage 2 (at most 5e-4) | 7.9e-5 / 1.5e-4 | 9.6e-4 / 9.0e-4 | 2.5e-4 / 3.4e-4 | unmet at ss_cold |
+| gamma without rst (rst_en low), stage 1 / stage 2 | 3.2e-2 / 6.5e-4 | 2.8e-2 / 1.7e-3 | 6.9e-2 / 1.4e-3 | comparison, from the fault run |
+| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.725, 0.436, 0.335, 0.209 % | | unmet |
+| stage 1 settling, time constants in the net amplify time, 4 samples (at least 12) | | 8.28, 8.24, 7.85, 8.26 | | unmet |
+| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.612, 0.325, 0.848, 0.535 % | | unmet |
+| largest terminal voltage of any MOS, 100 ns ramp and 1.2 times overrange (at most 1.32 V) | 1.548 V | 1.495 V | 1.584 V | unmet |
+| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -91.7, -86.2 | -87.1, -81.1 | -80.2, -81.4 | met |
+| start-up, 100 ns / 10 us ramp (at most 2 us) | 0.69 / 0 us | 0.43 / 0 us | 0.76 / 0 us | met |
+| phase margin, 2 amplify states (at least 60 deg) | 79.9, 93.9 deg | 84.5, 91.8 deg | 81.3, 81.3 deg | met, with the bootstrap gates not lifted in the bench |
+| CM phase margin, 2 amplify states (at least 45 deg) | 96.1, 89.2 deg | 81.9, 110.7 deg | 88.0, 87.7 deg | met |
+| phase budget: lead, shortest rst, rst to amplify, net amplify (0.2, 1.5 to 6, 0.2, 41 ns) | 0.63 ns, 3.35 ns, 0.55 ns, 43.8 ns | 0.96 ns, 4.64 ns, 0.78 ns, 41.18 ns | 0.48 ns, 2.71 ns, 0.44 ns, 45.1 ns | met (worst of each pair of edges) |
 
 gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI run.
 
 ## Simulation cost
 
 Cost is set by time points, and time points by the switching instants after each clock edge. The
-whole converter (1259 MOS) takes about 2720 Newton iterations a clock cycle with the converter
-bench's settings (reltol 1e-3, trtol 4, a 2 ns maximum step and a breakpoint every 0.25 ns from
-0.3 to 12.5 ns after each clock edge), in 40-cycle runs at ss_cold and at tt with mismatch. A
-Newton iteration of the whole converter costs about 12.5 ms on a nearly idle core of this machine, so a
-cycle costs about 34 s there, against the 15 s of the cost target. The pair fixture takes about
-2420 iterations a cycle at tt with the pair decks' settings (trtol 7), about 23 s a cycle. The
+whole converter (1361 MOS with the gate-boosted switches) takes about 2980 Newton iterations a
+clock cycle with the converter bench's settings (reltol 1e-3, trtol 4, a 2 ns maximum step and a
+breakpoint every 0.25 ns from 0.3 to 12.5 ns after each clock edge), in 6-cycle runs at tt with
+mismatch and at ss_cold, against about 2720 with the first cut's transmission gates. A Newton
+iteration of the whole converter costs about 12.5 ms on a nearly idle core of this machine, so a
+cycle costs about 37 s there, against the 15 s of the cost target. The pair fixture takes about
+2580 iterations a cycle at tt with the pair decks' settings (trtol 7), about 25 s a cycle. The
 settings cut the fixture's iterations by 44 % and the converter's by about 18 %. Two circuit
 changes cut the converter's iterations further (a phase generator with one gate from tap to line,
 13 %, and comparators without their own SR latch, 2 %), but both made the benches stop with
-'timestep too small' and were put back (doc/failures.rst). The cost stays on the pending list.
+'timestep too small' and were put back (doc/failures.rst). trtol 7 in the converter gave the same
+decisions as trtol 4 over 12 cycles at tt with 12 % fewer iterations, but stopped a ff_hot
+segment in its eighth cycle, so the converter keeps trtol 4. The cost stays on the pending list.
 
-A run's time below is its wall time inside the clean-clone CI run, where signoff runs eight at a
-time and each converter run adds a second ngspice process for its second segment, so a run's
-time there is above its time on an idle core.
+A run's time below is its wall time inside the clean-clone CI run at commit a291955, where
+signoff runs eight at a time and each converter run adds a second ngspice process for its second
+segment, so a run's time there is above its time on an idle core.
 
 | Bench | Runs in CI | Time of one run in CI | Time of one run on an idle core |
 |---|---|---|---|
-| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 64 to 73 min | about 40 min, estimated from 2720 iterations a cycle at 12.5 ms |
-| gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 14 min | 9.8 min at tt, run by hand |
-| residue | 4 samples at ss_cold | 10 to 11 min | 7.9 min for sample 1, run by hand |
-| residue_drift | 4 samples at ss_cold | 7 to 9 min | not measured |
-| psrr, 20 residues | 2 samples at each corner | 11 to 13 min | 11.8 min for tt sample 1, run by hand |
-| stability | tt, ss_cold, ff_hot | 1 to 2 min | not measured |
-| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 min | 0.9 min at tt, by signoff sim |
+| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 82 to 93 min | about 43 min, estimated from 2980 iterations a cycle at 12.5 ms |
+| gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 20 to 21 min | about 11 min, estimated |
+| residue | 4 samples at ss_cold | 14 to 15 min | not measured |
+| residue_drift | 4 samples at ss_cold | 9 to 10 min | not measured |
+| psrr, 20 residues | 2 samples at each corner | 13 to 17 min | not measured |
+| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 7 to 8 min | not measured |
+| stability | tt, ss_cold, ff_hot | 2 min | not measured |
+| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 to 2 min | 0.9 min at tt, by signoff sim |
 | phase_gen | tt, ss_cold, ff_hot | under 1 min | not measured |
 
-The whole clean-clone run of bash .ci/run took 87 minutes of wall time on this machine (8
-cores) at commit 8b92ed5, of which the spec rows took 74 minutes and the fault reruns 12. signoff
-run ended with SIGNOFF FAIL there, because two runs at ff_hot that ngspice stopped (the converter
-and psrr sample 2) were not yet on the pending list. Later commits list them (codes_corners,
-psrr) and change nothing else that signoff reads; no clean-clone run was made after them. Of the
-two planted faults, startup_branch_removed is caught. rst_en_tied_low stands pending, because
-gamma already fails at ss_cold without it, so signoff cannot count it as caught.
+The whole clean-clone run of bash .ci/run took 102 minutes of wall time on this machine (8
+cores) at commit a291955, of which the spec rows took 93 minutes and the fault reruns 9, against
+the 90 minutes of the CI budget; two other simulations ran on the machine during its first
+15 minutes. signoff run ended with SIGNOFF OPEN. Of the two planted faults,
+startup_branch_removed is caught. rst_en_tied_low stands pending, because gamma already fails at
+ss_cold without it, so signoff cannot count it as caught.
 
 ## Operation
 
