@@ -257,6 +257,8 @@ Bootstrap terminals above 1.32 V at turn-on and turn-off
    of the turn-off. A fixture of two bootstraps at ff_hot with outputs stepping between 0.1 and
    0.95 V then read 1.395 V at worst, in the transfer device at turn-on (the top plate 30 mV
    above vdda and the gate 40 mV below vss by coupling from the phase edges).
+   In the stress deck the bootstraps read 1.40 V at tt and ff_hot and 1.45 V at ss_cold, where
+   the bottom-plate hold rises only to onb less one threshold at turn-off. This is still open.
 
 vcmi reservoir sized from the first-cut dip
    The first cut's 2 pF on vcmi moved 10 to 12 mV at each rst in the pair fixture at ss_cold,
