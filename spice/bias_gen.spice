@@ -36,8 +36,9 @@ xmvc vcmi pbias_c vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.6
 xrv vcmi vss vss rppd w=0.5u l=88u b=0 $ 0.25 V at 5 uA
 * At each rst the stage that samples next connects its top plates here while its bottom plates
 * move to outputs whose common mode sits up to 180 mV below vcmo, which takes about 20 fC for
-* every pair core. The reservoir keeps vcmi within 1 mV at rst and costs no power, but with
-* the 50 kohm load it gives vcmi a 3 us time constant at power-up.
+* every pair core. The reservoir holds the move at rst to 0.5 to 0.7 mV at tt and ss_cold and
+* 1.5 mV at ff_hot and costs no power, but with the 50 kohm load it gives vcmi a 3 us time
+* constant at power-up.
 xcv1 vcmi vss cap_cmim w=70u l=70u $ about 7.4 pF each, 59 pF in all
 xcv2 vcmi vss cap_cmim w=70u l=70u
 xcv3 vcmi vss cap_cmim w=70u l=70u
