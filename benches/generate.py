@@ -42,14 +42,18 @@ def wrap(line):
     return [parts[0]] + ["+ " + part for part in parts[1:]]
 
 
-def fixture(title, levels, supply=None):
-    """Pair 1 with phases, bias, ladder and the next stage's real sampling network (benches/pair_front.spice)."""
+def fixture(title, levels, supplies=()):
+    """Pair 1 with phases, bias, ladder and the next stage's real sampling network (benches/pair_front.spice).
+
+    supplies holds replacement source lines for vsupply_a or vsupply_d, matched by name.
+    """
     lines = deck.levels(title) + [".include benches/pair_front.spice", NOTE, OPTIONS]
     lines += deck.supplies() + deck.clock()
     # the grid holds steps short where comparators regenerate, to avoid ngspice's 'timestep too small' stops
     lines += deck.breakpoint_grid(0.0, GRID_START, GRID_STOP)
-    if supply:
-        lines[lines.index("vsupply_a vdda_source 0 {vdd}")] = supply
+    for source in supplies:
+        name = source.split()[0]
+        lines = [source if line.split()[:1] == [name] else line for line in lines]
     for line in deck.level_input([None if level is None else level * deck.VREF for level in levels], CHANGE):
         lines += wrap(line)
     lines += ["vrst_en rst_en 0 {vddd}"]
@@ -84,8 +88,9 @@ def residue(search_temp=None):
     chip cools. Every reset restores the corner's .temp, so the search runs carry their own
     temperature and the measurement after the last reset runs at the corner's.
     """
+    settles = search_temp is None
     sequence = [0.0] * WARMUP + RESIDUE_LEVELS
-    if search_temp is None:
+    if settles:
         title = "residue: stage 1 residue across the span after the OTA 1 trim search"
         # the settling sample follows a held cycle and is followed by no step, so that neither its
         # input corners nor its fine grid move a time point of the measured samples
@@ -95,13 +100,13 @@ def residue(search_temp=None):
     lines = fixture(title, sequence)
     nodes = " ".join(PAIR_NODES)
     stop = stop_time(len(RESIDUE_LEVELS))
-    if search_temp is None:
+    if settles:
         stop = (len(sequence) + 1) * deck.PERIOD
         lines += deck.window_grid(stop - deck.PERIOD / 2 + GRID_STOP, stop, SETTLING_SPACING)
         nodes += " v(xadc.amp2)"
         stop += 3e-9
     run = f"tran 1n 100n 0 {MAX_STEP}"
-    if search_temp is not None:
+    if not settles:
         run = f"option temp={search_temp}\n{run}"
     search = linear_control([("trim1", "v(xadc.xpair1.xcore.sump)-v(xadc.xpair1.xcore.sumn)")], run, "99n")
     lines += [".control", "set filetype=binary", "save v(xadc.xpair1.xcore.sump) v(xadc.xpair1.xcore.sumn)"]
@@ -116,7 +121,7 @@ DRIFT_SEARCH_TEMP = 85
 def psrr():
     sequence = [0.0] * WARMUP + [PSRR_LEVEL] * PSRR_SAMPLES
     lines = fixture("psrr: 20 mV 1 MHz on vdda, pair 1 residues at a DC input", sequence,
-                    supply="vsupply_a vdda_source 0 sin({vdd} 0.02 1meg)")
+                    supplies=["vsupply_a vdda_source 0 sin({vdd} 0.02 1meg)"])
     lines += [".control", "set filetype=binary", "save " + " ".join(PAIR_NODES),
               transient(PSRR_SAMPLES + 1),
               "write psrr.raw " + " ".join(PAIR_NODES), ".endc", ".end"]
@@ -125,13 +130,12 @@ def psrr():
 
 STRESS_LEVEL, STRESS_CYCLES = 1.2, 16
 SUPPLY_RAMP = 100e-9
-FIXTURE_TOP = "xadc vinp vinn clk rst_en refp refn t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 d1h d1l d2h d2l vdda vddd 0 pair_front"
 
 
-def stress_nodes():
+def stress_nodes(top):
     """Every node that a MOS device of the fixture's two pair cores touches, as the post script finds them."""
     text = "\n".join([netlist_text(HERE.parent / "spice" / "pair_core.spice"), netlist_text(HERE.parent / "spice" / "pair.spice"),
-                      netlist_text(HERE / "pair_front.spice"), FIXTURE_TOP])
+                      netlist_text(HERE / "pair_front.spice"), top])
     nodes = set()
     for _, drain, gate, source in mos_devices(text, cells=["pair_core"]):
         nodes.update(node for node in (drain, gate, source) if node != "0")
@@ -141,12 +145,11 @@ def stress_nodes():
 def stress():
     """Both supplies ramped in 100 ns at power-up, then the input alternating at 1.2 times full scale."""
     sequence = [STRESS_LEVEL * (1 - 2 * (index % 2)) for index in range(STRESS_CYCLES)]
-    ramp = f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})"
-    lines = fixture("stress: pair 1 through a 100 ns supply ramp and a 1.2 times overranged input", sequence,
-                    supply=f"vsupply_a vdda_source 0 {ramp}")
-    lines[lines.index("vsupply_d vddd_source 0 {vddd}")] = f"vsupply_d vddd_source 0 pwl(0 0 {SUPPLY_RAMP:g} {{vddd}})"
-    assert lines[-5] == FIXTURE_TOP
-    saves = textwrap.wrap(" ".join(f"v({node})" for node in stress_nodes()), 90, break_long_words=False)
+    ramps = [f"vsupply_a vdda_source 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
+             f"vsupply_d vddd_source 0 pwl(0 0 {SUPPLY_RAMP:g} {{vddd}})"]
+    lines = fixture("stress: pair 1 through a 100 ns supply ramp and a 1.2 times overranged input", sequence, ramps)
+    top = next(line for line in lines if line.startswith("xadc "))
+    saves = textwrap.wrap(" ".join(f"v({node})" for node in stress_nodes(top)), 90, break_long_words=False)
     lines += [".control", "set filetype=binary"] + ["save " + part for part in saves]
     lines += [f"tran 1n {(STRESS_CYCLES + 1) * deck.PERIOD:.9g} 0 {MAX_STEP}", "write stress.raw", ".endc", ".end"]
     return lines
