@@ -76,13 +76,13 @@ segment, so a run's time there is above its time on an idle core.
 |---|---|---|---|
 | converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 82 to 93 min | about 43 min, estimated from 2980 iterations a cycle at 12.5 ms |
 | gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 20 to 21 min | about 11 min, estimated |
-| residue | 4 samples at ss_cold | 14 to 15 min | not measured |
-| residue_drift | 4 samples at ss_cold | 9 to 10 min | not measured |
-| psrr, 20 residues | 2 samples at each corner | 13 to 17 min | not measured |
-| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 7 to 8 min | not measured |
-| stability | tt, ss_cold, ff_hot | 2 min | not measured |
+| residue | 4 samples at ss_cold | 14 to 15 min | 9.5 min for samples 1 and 2, by signoff sim with five runs on the 8 cores |
+| residue_drift | 4 samples at ss_cold | 9 to 10 min | 8.8 min for samples 1 and 2, by signoff sim with five runs on the 8 cores |
+| psrr, 20 residues | 2 samples at each corner | 13 to 17 min | about 11 min, estimated from 25 cycles at 2580 iterations |
+| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 7 to 8 min | 7.6 min at tt, by signoff sim with five runs on the 8 cores |
+| stability | tt, ss_cold, ff_hot | 2 min | 1.1 min at tt, by signoff sim |
 | startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 to 2 min | 0.9 min at tt, by signoff sim |
-| phase_gen | tt, ss_cold, ff_hot | under 1 min | not measured |
+| phase_gen | tt, ss_cold, ff_hot | under 1 min | 0.35 min at tt, by signoff sim |
 
 The whole clean-clone run of bash .ci/run took 102 minutes of wall time on this machine (8
 cores) at commit a291955, of which the spec rows took 93 minutes and the fault reruns 9, against
