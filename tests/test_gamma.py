@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from pairshare import MeasurementError
-from pairshare.gamma import fit, group_levels, level_sequence, pair_gamma, synthetic_pair
+from pairshare.gamma import fit, group_levels, level_sequence, pair_gamma, segments_gamma, synthetic_pair
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import generate  # noqa: E402
@@ -123,6 +123,44 @@ def test_decision_changing_within_a_level_is_fitted_out():
     assert second["gamma"] == pytest.approx(5e-4, rel=1e-3)
     assert first["step"] is None
     assert first["gamma"] < TIGHT
+
+
+def split(record, size):
+    # each segment starts with the last sample of the one before, as the bench's warmup replays it
+    return [{key: value[start:start + size + 1] for key, value in record.items()}
+            for start in range(0, record["input"].size - 1, size)]
+
+
+def test_segments_read_as_one_run():
+    a, b = synthetic_pair(bench_sequence(), VREF, coefficient_b=5e-4, memory_b={"stage_a_previous": -2e-4}, bow=1e-3)
+    whole = pair_gamma(a, b, VREF)
+    parts = list(zip(split(a, 7), split(b, 7)))
+    assert len(parts) == generate.GAMMA_SEGMENTS
+    joined = segments_gamma(parts, VREF)
+    for single, segmented in zip(whole, joined):
+        assert segmented["gamma"] == pytest.approx(single["gamma"], rel=1e-9)
+        assert segmented["worst"] == single["worst"]
+    assert joined[0]["gamma"] == pytest.approx(1e-3, rel=1e-3)
+    assert joined[1]["gamma"] == pytest.approx(4e-4, rel=1e-2)
+
+
+def test_segments_joined_end_to_end_differ():
+    # sample pairs across a segment boundary that the runs never simulated give another fit
+    a, b = synthetic_pair(bench_sequence(), VREF, coefficient_b=5e-4)
+    parts = list(zip(split(a, 7), split(b, 7)))
+    flat_a = {key: np.concatenate([part[0][key] for part in parts]) for key in a}
+    flat_b = {key: np.concatenate([part[1][key] for part in parts]) for key in b}
+    wrong, _ = pair_gamma(flat_a, flat_b, VREF)
+    right, _ = segments_gamma(parts, VREF)
+    assert abs(wrong["gamma"] - right["gamma"]) > 1e-5
+
+
+def test_empty_or_short_segments_fail():
+    a, b = synthetic_pair(bench_sequence(), VREF, coefficient_b=5e-4)
+    with pytest.raises(MeasurementError):
+        segments_gamma([], VREF)
+    with pytest.raises(MeasurementError):
+        segments_gamma([(a, b), ({key: value[:1] for key, value in a.items()}, {key: value[:1] for key, value in b.items()})], VREF)
 
 
 def test_collinear_level_set_fails():

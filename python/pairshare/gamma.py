@@ -111,28 +111,50 @@ def pair_gamma(stage_a, stage_b, vref):
     'residue' over the same cycles, its input being stage A's residue. The first sample only
     serves as the previous sample of the second.
     """
-    for record, keys in ((stage_a, ("input", "decision", "residue")), (stage_b, ("decision", "residue"))):
-        for key in keys:
-            if key not in record:
-                raise MeasurementError(f"stage record without {key}")
-    try:
-        a = {key: np.asarray(stage_a[key], float) for key in ("input", "decision", "residue")}
-        b = {key: np.asarray(stage_b[key], float) for key in ("decision", "residue")}
-    except (TypeError, ValueError) as problem:
-        raise MeasurementError(f"a stage record is not numeric: {problem}") from None
-    sizes = {value.shape for value in list(a.values()) + list(b.values())}
-    if len(sizes) != 1 or a["input"].ndim != 1:
-        raise MeasurementError("the stage records differ in length")
-    if a["input"].size < 2:
-        raise MeasurementError("the record holds fewer than two samples")
-    for name, record in (("stage A", a), ("stage B", b)):
-        if not np.all(np.isin(record["decision"], (-1, 0, 1))):
-            raise MeasurementError(f"{name} holds a decision outside -1, 0, +1")
-    labels = group_levels(a["input"][1:])
-    previous = {"stage_a_previous": a["residue"][:-1], "stage_b_previous": b["residue"][:-1]}
-    first = fit(a["residue"][1:], labels, previous, a["decision"][1:])
-    error_b = b["residue"] - (STAGE_GAIN * a["residue"] - b["decision"] * vref)
-    second = fit(error_b[1:], labels, previous, b["decision"][1:])
+    return segments_gamma([(stage_a, stage_b)], vref)
+
+
+def segments_gamma(segments, vref):
+    """gamma of both stages from records simulated in separate runs, fitted together.
+
+    Each segment is a (stage_a, stage_b) pair of records as pair_gamma takes them. A sample is
+    paired only with the previous sample of its own segment, so the first sample of every
+    segment serves as a previous sample only.
+    """
+    if not segments:
+        raise MeasurementError("no segment to fit")
+    parts = {key: [] for key in ("input", "residue_a", "error_b", "decision_a", "decision_b", "previous_a", "previous_b")}
+    for stage_a, stage_b in segments:
+        for record, keys in ((stage_a, ("input", "decision", "residue")), (stage_b, ("decision", "residue"))):
+            for key in keys:
+                if key not in record:
+                    raise MeasurementError(f"stage record without {key}")
+        try:
+            a = {key: np.asarray(stage_a[key], float) for key in ("input", "decision", "residue")}
+            b = {key: np.asarray(stage_b[key], float) for key in ("decision", "residue")}
+        except (TypeError, ValueError) as problem:
+            raise MeasurementError(f"a stage record is not numeric: {problem}") from None
+        sizes = {value.shape for value in list(a.values()) + list(b.values())}
+        if len(sizes) != 1 or a["input"].ndim != 1:
+            raise MeasurementError("the stage records differ in length")
+        if a["input"].size < 2:
+            raise MeasurementError("the record holds fewer than two samples")
+        for name, record in (("stage A", a), ("stage B", b)):
+            if not np.all(np.isin(record["decision"], (-1, 0, 1))):
+                raise MeasurementError(f"{name} holds a decision outside -1, 0, +1")
+        error_b = b["residue"] - (STAGE_GAIN * a["residue"] - b["decision"] * vref)
+        parts["input"].append(a["input"][1:])
+        parts["residue_a"].append(a["residue"][1:])
+        parts["error_b"].append(error_b[1:])
+        parts["decision_a"].append(a["decision"][1:])
+        parts["decision_b"].append(b["decision"][1:])
+        parts["previous_a"].append(a["residue"][:-1])
+        parts["previous_b"].append(b["residue"][:-1])
+    joined = {key: np.concatenate(value) for key, value in parts.items()}
+    labels = group_levels(joined["input"])
+    previous = {"stage_a_previous": joined["previous_a"], "stage_b_previous": joined["previous_b"]}
+    first = fit(joined["residue_a"], labels, previous, joined["decision_a"])
+    second = fit(joined["error_b"], labels, previous, joined["decision_b"])
     return first, second
 
 

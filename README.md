@@ -172,13 +172,13 @@ Verilog and the IHP SG13G2 kit under PDK_ROOT.
 | `make check` | installs what it uses, runs pytest, runs `signoff run` on each configuration under signoff/ and prints signoff/pending (CI runs this) |
 | `make corners` | the converter at ss_cold and ff_hot |
 | `make crossings` | outside CI: phase_gen, stability, startup and residue at the crossings of the specification's ranges (long/crossings.toml) |
-| `make decks` | regenerates benches/gamma.sp, residue.sp, residue_drift.sp, psrr.sp, stability.sp and stress.sp |
+| `make decks` | regenerates benches/gamma_1.sp to gamma_3.sp, residue.sp, residue_drift.sp, psrr.sp, stability.sp and stress.sp |
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: pair_core (with ota, boost_switch, gate_boost), subadc (with strongarm), flash, ref_ladder, phase_gen, bias_gen, and the levels pair and adc |
 | rtl/ | correction.sv |
-| benches/ | ngspice decks and the command bench of the converter |
+| benches/ | ngspice decks, and the command benches of the converter and of gamma, which run their decks as parallel segments |
 | python/pairshare/ | measurements: gamma, settling, spectrum, linearity, start-up, codes, trim search, loop gain |
 | tests/ | known-answer tests; tests/faults holds the planted faults |
 | doc/ | design review table and design failures |
