@@ -100,8 +100,12 @@ First review
    * - 12
      - At the 1e-4 target the memory term is about 20 uV, near the simulator's tolerance.
      - minor
-     - reltol 1e-4 with the gear method. A run with tolerances ten times tighter is still to be recorded.
-     - not built yet (tolerance run)
+     - The pair decks run at reltol 1e-3, trtol 7 and a 2 ns maximum step under the breakpoint
+       grid. With every tolerance and the maximum step ten times tighter, gamma at tt moved by
+       5.5e-6 (stage 1) and 3e-6 (stage 2), under the 2e-5 of the finding. That run was made by
+       hand on the first cut's switches and OTA and has not been repeated on the current pair.
+     - one run by hand outside CI (doc/failures.rst, pair fixture settings); to be repeated on the
+       second-cut pair
    * - 13
      - In a configuration of kind models, a row measured on a schematic passes with a note only.
      - minor
