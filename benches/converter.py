@@ -23,6 +23,7 @@ from pairshare import MeasurementError  # noqa: E402
 from pairshare import deck  # noqa: E402
 from pairshare.codes import capture, code_error, ideal_code  # noqa: E402
 from pairshare.replay import FLASH_EDGE, LATENCY, replay  # noqa: E402
+from pairshare.stress import max_terminal_voltage, mos_devices, netlist_text  # noqa: E402
 from pairshare.trim import linear_control  # noqa: E402
 from pairshare.waveform import crossings, read_raw, value_at  # noqa: E402
 
@@ -68,7 +69,16 @@ def trim_deck():
     return "\n".join(lines) + "\n"
 
 
-def segment_deck(index, codes):
+def stressed_devices():
+    """Every MOS device of the three pair cores, flattened as ngspice names them, and the nodes they touch."""
+    text = "\n".join([netlist_text(deck.environment("SIGNOFF_NETLIST")), netlist_text(deck.ROOT / "spice" / "pair.spice"),
+                      netlist_text(deck.ROOT / "spice" / "adc.spice")] + deck.adc_instance())
+    devices = mos_devices(text, cells=["pair_core"])
+    nodes = sorted({node for _, *terminals in devices for node in terminals if node != "0"})
+    return devices, [f"v({node})" for node in nodes]
+
+
+def segment_deck(index, codes, stressed):
     supply, digital = deck.environment("SIGNOFF_VDD"), deck.environment("SIGNOFF_VDDD")
     count = SAMPLES // SEGMENTS
     first = index * count - WARMUP
@@ -81,6 +91,7 @@ def segment_deck(index, codes):
         ".control",
         "set filetype=binary",
         "save " + " ".join(SAVED) + " i(vsupply_a) i(vsupply_d) i(vref_p) i(vref_n)",
+        *("save " + " ".join(stressed[start:start + 8]) for start in range(0, len(stressed), 8)),
         f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
         f"meas tran supply_a avg i(vsupply_a) from={start:.9g} to={end:.9g}",
         f"meas tran supply_d avg i(vsupply_d) from={start:.9g} to={end:.9g}",
@@ -88,7 +99,7 @@ def segment_deck(index, codes):
         f"meas tran reference_n avg i(vref_n) from={start:.9g} to={end:.9g}",
         f"let power = -({supply}*supply_a + {digital}*supply_d + {deck.REFP}*reference_p + {deck.REFN}*reference_n)",
         'echo "power_watt $&power"',
-        f"write segment{index}.raw " + " ".join(SAVED),
+        f"write segment{index}.raw",
         ".endc",
         ".end",
     ]
@@ -102,13 +113,14 @@ def printed(text, name):
     raise MeasurementError(f"ngspice printed no {name}")
 
 
-def decode(folder, index, stop, vddd):
-    """Codes and ideal codes of one segment's samples."""
+def decode(folder, index, stop, vddd, devices):
+    """Codes and ideal codes of one segment's samples, and the largest terminal voltage in its pair cores."""
     folder = folder / f"segment{index}"
     vectors = read_raw(folder / f"segment{index}.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
         raise MeasurementError(f"segment {index} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    stress = max_terminal_voltage(vectors, devices)
     edges = crossings(time, vectors["v(clk)"], vddd / 2, "rise")
     sampling = crossings(time, vectors["v(xadc.p1e)"], vddd / 2, "fall")
     sampling = sampling[sampling > edges[0]]
@@ -136,7 +148,7 @@ def decode(folder, index, stop, vddd):
     local = np.arange(WARMUP, WARMUP + SAMPLES // SEGMENTS)
     if local[-1] + LATENCY >= len(codes) or local[-1] >= len(voltage):
         raise MeasurementError(f"segment {index} ends before its last code")
-    return codes[local + LATENCY], ideal_code(voltage[local], deck.VREF), voltage[local]
+    return codes[local + LATENCY], ideal_code(voltage[local], deck.VREF), voltage[local], stress
 
 
 def main():
@@ -150,18 +162,20 @@ def main():
     else:
         codes_found = {ota: 32 for ota in (1, 2, 3)}
 
-    decks = [segment_deck(index, codes_found) for index in range(SEGMENTS)]
+    devices, stressed = stressed_devices()
+    decks = [segment_deck(index, codes_found, stressed) for index in range(SEGMENTS)]
     with ThreadPoolExecutor(SEGMENTS) as pool:
         logs = list(pool.map(lambda item: deck.run_ngspice(item[1][0], folder / f"segment{item[0]}", f"segment{item[0]}"),
                              enumerate(decks)))
     power = float(np.mean([printed(text, "power_watt") for text in logs]))
 
-    measured, ideal, voltage = [], [], []
+    measured, ideal, voltage, stresses = [], [], [], []
     for index, (_, stop) in enumerate(decks):
-        codes, wanted, inputs = decode(folder, index, stop, vddd)
+        codes, wanted, inputs, stress = decode(folder, index, stop, vddd, devices)
         measured.append(codes)
         ideal.append(wanted)
         voltage.append(inputs)
+        stresses.append((index, *stress))
     measured, ideal, voltage = np.concatenate(measured), np.concatenate(ideal), np.concatenate(voltage)
     error = code_error(measured, ideal)
 
@@ -171,8 +185,11 @@ def main():
     print("note: trim codes " + " ".join(f"ota{ota}={code}" for ota, code in codes_found.items()))
     worst = int(np.argmax(np.abs(measured - ideal)))
     print(f"note: worst code error at sample {worst}: code {measured[worst]}, ideal {ideal[worst]}, input {voltage[worst] * 1e3:.2f} mV")
+    index, value, device, pair, moment = max(stresses, key=lambda item: item[1])
+    print(f"note: {len(devices)} pair-core devices; worst |V{pair}| on {device} in segment {index} at {moment * 1e9:.2f} ns")
     print(f"code_error_lsb = {error}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"max_terminal_v = {value:.4f}")
 
 
 if __name__ == "__main__":
