@@ -47,11 +47,13 @@ let final3 = i(vsense3)
 echo "note: final current 1 $&final1"
 echo "note: final current 2 $&final2"
 echo "note: final current 3 $&final3"
+let finalv = v(vcmi)
+echo "note: final vcmi $&finalv"
 tran 2n 4.1u
-write startup_fast.raw v(vdda) i(vsense1) i(vsense2) i(vsense3)
+write startup_fast.raw v(vdda) i(vsense1) i(vsense2) i(vsense3) v(vcmi)
 alterparam ramp = 10u
 reset
 tran 10n 14u
-write startup_slow.raw v(vdda) i(vsense1) i(vsense2) i(vsense3)
+write startup_slow.raw v(vdda) i(vsense1) i(vsense2) i(vsense3) v(vcmi)
 .endc
 .end

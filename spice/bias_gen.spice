@@ -31,14 +31,16 @@ xmo3p ibias3 pbias_p vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=
 xmo3c ibias3 pbias_c vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4 $ vgs share
 
 * vcmi
-xmvp vcmi pbias_p vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 $ quarter units
-xmvc vcmi pbias_c vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 $ quarter units
-xrv vcmi vss vss rppd w=0.5u l=88u b=0 $ 0.25 V at 5 uA
-* At each rst the stage that samples next connects its top plates here while its bottom plates
-* move to outputs whose common mode sits up to 180 mV below vcmo, which takes about 20 fC for
-* every pair core. The reservoir holds the move at rst to 0.5 to 0.7 mV at tt and ss_cold and
-* 1.5 mV at ff_hot and costs no power, but with the 50 kohm load it gives vcmi a 3 us time
-* constant at power-up.
+* A source follower drives vcmi, with a diode replica at the same current density on the old
+* 50 kohm reference, so the level stays near 0.25 V while the output sits near 1 kohm. The
+* reservoir then settles in tens of ns after the bias currents and still holds the charge that
+* each rst draws.
+xmvp follow_gate pbias_p vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 $ quarter units
+xmvc follow_gate pbias_c vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 $ quarter units
+xmreplica follow_gate follow_gate reference vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the follower's vgs at 5 uA
+xrv reference vss vss rppd w=0.5u l=88u b=0 $ 0.25 V at 5 uA
+xmfollow vdda follow_gate vcmi vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=7 $ seven units for 50 uA, because its larger drain voltage lowers its threshold
+xrload vcmi vss vss rppd w=0.5u l=8.8u b=0 $ 5 kohm for 50 uA
 xcv1 vcmi vss cap_cmim w=70u l=70u $ about 7.4 pF each, 59 pF in all
 xcv2 vcmi vss cap_cmim w=70u l=70u
 xcv3 vcmi vss cap_cmim w=70u l=70u

@@ -1,6 +1,7 @@
 * 2-bit back-end flash with the dummy sampling load of one stage
 
 .include strongarm.spice
+.include boost_switch.spice
 
 .subckt flash inp inn t0p t0n thp thn tlp tln clk f2 f1 f0 p1 p1b p1e p1eb vcmi vdda vddd vss
 
@@ -14,21 +15,15 @@ xbuf2 f2 high2 vddd vss sg13g2_buf_1
 xbuf1 f1 high1 vddd vss sg13g2_buf_1
 xbuf0 f0 high0 vddd vss sg13g2_buf_1
 
-* dummy sampling network, same caps as stage a
-xcsp topp botsp cap_cmim w=8.1u l=8.1u
+* dummy sampling network, the caps and input switch of a stage a
+xcsp1 topp botsp1 cap_cmim w=5.71u l=5.71u
+xcsp2 topp botsp2 cap_cmim w=5.71u l=5.71u
 xcfp topp botfp cap_cmim w=8.1u l=8.1u
-xcsn topn botsn cap_cmim w=8.1u l=8.1u
+xcsn1 topn botsn1 cap_cmim w=5.71u l=5.71u
+xcsn2 topn botsn2 cap_cmim w=5.71u l=5.71u
 xcfn topn botfn cap_cmim w=8.1u l=8.1u
-
-* bottom plates to the input during p1
-xtgspn inp p1 botsp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ stage sampling switch size
-xtgspp inp p1b botsp vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ covers the top of the 0.4 to 0.8 V range
-xtgfpn inp p1 botfp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as xtgspn
-xtgfpp inp p1b botfp vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as xtgspp
-xtgsnn inn p1 botsn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as xtgspn
-xtgsnp inn p1b botsn vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as xtgspp
-xtgfnn inn p1 botfn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as xtgspn
-xtgfnp inn p1b botfn vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as xtgspp
+xboostp inp botsp1 botsp2 botfp p1 p1b vdda vss boost_switch
+xboostn inn botsn1 botsn2 botfn p1 p1b vdda vss boost_switch
 
 * top plates to vcmi during p1e
 xtopp topp p1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ stage top-plate switch size

@@ -10,11 +10,13 @@ xcboost top bottom cap_cmim w={side} l={side}
 xptop top gate vdda top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 45 ns to recharge, small
 
 * bottom plate hold
-* The bottom plate is held at vss about 0.2 ns into turn-on, because a floating bottom plate
-* follows the top plate below vss while the gate takes its charge.
-xnbottom bottom hold vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls the bottom plate down with the gate at turn-off
-xrhold onb hold vss rppd w=0.5u l=88u b=0 ; 50 kohm, slow release at turn-on
-xphold hold hold onb vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fast hold at turn-off
+* The bottom plate is held at vss until the gate is up at turn-on and is pulled down only after
+* the gate is off at turn-off, because the lift device ties the source node to the bottom plate
+* whenever the gate is high. The middle node of the discharge path follows the gate up to vdda
+* less a threshold, so it releases the hold while the gate is up.
+xnbottom bottom hold vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; recharges the capacitor while off
+xrhold onb hold vss rppd w=0.5u l=88u b=0 ; 50 kohm, slow on both edges
+xnsense hold discharge vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds off the pull-down while the gate is up
 
 * turn-on path
 * The lift device is kept narrow, so the gate first settles near 0.8 vdda and closes the gap
@@ -29,7 +31,7 @@ xnhold control gate bottom vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * The discharge device is weaker than the series device gated by vdda, so the middle node
 * never falls ahead of the gate and neither device sees more than vdda.
 xnprotect gate vdda discharge vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stress relief
-xndischarge discharge onb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the bottom plate carries most of the turn-off
+xndischarge discharge onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate below its source in about 0.2 ns
 
 * wiring estimates
 cw_top top vss 1f
