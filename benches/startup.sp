@@ -39,7 +39,7 @@ xcore3 vinp vinn o3p o3n o3p o3n c3 c3 refp refn vcmi vcmo core3 0 0 0 0 0 0 0 0
 
 .control
 set filetype=binary
-save v(vdda) i(vsense1) i(vsense2) i(vsense3)
+save v(vdda) i(vsense1) i(vsense2) i(vsense3) v(vcmi)
 op
 let final1 = i(vsense1)
 let final2 = i(vsense2)

@@ -266,8 +266,10 @@ vcmi reservoir sized from the first-cut dip
    The charge comes from the output common mode, which falls 180 to 300 mV below vcmo between
    the clk edge and rst, so stage B's bottom plates move while its top plates connect to vcmi.
    The reservoir is now 59 pF (eight 70 um cap_cmim cells), which held the move to 0.7 mV at tt.
-   The common-mode fall comes from the bootstraps' turn-off (the next entry), not from the CMFB,
-   and is still open.
+   The common-mode fall comes from the bootstraps' turn-off (the next entry), not from the CMFB.
+   vcmi is now driven by a source follower in bias_gen with an output resistance near 1 kohm,
+   and the reservoir stays. The pair fixture then read at most 0.50 mV at tt, 0.45 mV at
+   ss_cold and 0.69 mV at ff_hot at rst (0.71, 0.55 and 1.27 mV before).
 
 Bootstrap turn-off discharges the OTA output
    When gate_boost or boost_switch turns off, its bottom-plate pull-down turns on while the gate
@@ -275,16 +277,65 @@ Bootstrap turn-off discharges the OTA output
    falls to vss. Where that node is an OTA output, its common mode falls 100 to 290 mV and its
    difference shrinks by 13 to 46 %, about 0.45 ns after the comparators that read it are
    clocked (pair_front copies at ff_hot). The gate must fall below its source before the bottom
-   plate is released. Open.
+   plate is released. The hold of the bottom-plate pull-down now rises only once the middle node
+   of the discharge path (a copy of the gate clipped at vdda less a threshold) has fallen, and
+   the discharge device is 1 um under a 2 um protection device in both bootstraps. The pull-down
+   then turns on 0.10 to 0.14 ns after the gate has crossed below its source. In the pair fixture
+   (pair_front, 8 cycles, DC input, trim code 32) the common mode of pair 1's output now falls
+   117 mV at tt and 139 mV at ff_hot between the comparator clock and rst at the falling p1 edge
+   (257 and 340 mV before), and its difference changes by 8.7 and 20.7 % (32.9 and 51.6 %). At
+   the falling p2 edge it falls 129 and 147 mV (131 and 157 mV before) and the difference
+   changes by 9.4 and 23.9 % (10.4 and 27.7 %). About 50 to 65 mV of each fall comes at the p1e
+   or p2e edge, before any bootstrap turns off. The rest comes while the gate falls, because the
+   top plate still follows the gate for the first 0.1 ns and the floating bottom plate with it,
+   and is still open at ff_hot.
 
 DAC zero lifted after amplify starts
    The DAC-zero bootstrap is started by daz and dbz, which follow the amplify phase. At ss_cold
    the Cs bottom plates reach vcmo only 1.4 ns into amplify, which costs about 1 ns of the
    41.2 ns net amplify time for a zero decision. The zero can be taken from the reference
-   switches instead. Open.
+   switches instead. It now is: Cs is two halves, and a zero takes one half of each side to refp
+   and the other to refn through the same switches as a plus or minus decision. The decision
+   signals are gated by the amplify phase inside the sub-ADC, so the bootstrap could not have
+   been started during rst without a new port. At ss_cold the halves settle within 1 mV of refp
+   and refn 2.9 to 4.8 ns into amplify, like the halves of a plus or minus decision, so a zero
+   is no longer later than the other decisions. It is not at its level by the start of
+   amplify, and the refn half is the slower one, because its NMOS switch has 0.68 V of gate drive
+   and two gates of decode ahead of it.
 
 Floating top plates below vss at hot corners
    With the output common mode pulled down, top plates that hold a sample reach -0.08 V
    (stage 1) to -0.18 V (the next pair) at ff_hot, and the off switches to vcmi leak enough to
    move the stage output by 0.3 to 2.1 mV, depending on the signal. Nothing leaks at ss_cold,
-   where the residue row is measured. Open.
+   where the residue row is measured. With the new turn-off, pair 1's top plates stay above
+   -0.07 V at tt and ff_hot, but the next pair's stage-A top plates still reach -0.16 V at tt and
+   -0.18 V at ff_hot (-0.18 and -0.19 V before). Their leakage has not been measured again, and
+   this stays open for the stage after the first.
+
+Bottom plate dragged down by the top plate
+   With the bottom-plate pull-down held off until the gate was down, the bottom plate still fell
+   with the gate. While the gate falls, the transfer device stays on and its gate node is held
+   to the bottom plate, so the top plate follows the gate and takes the bottom plate below its
+   source, and the lift device refills it from the source. In a fixture with the source on
+   500 fF at ff_hot, boost_switch still took 85 mV from its source against 121 mV before. The
+   lift device of boost_switch is now 0.5 um (it was 2 um) and its transfer device 1 um (it was
+   2 um), so the gate falls below the input in about 0.1 ns and the lift device conducts only
+   briefly. The same fixture then read 20 to 26 mV at tt, ss_cold and ff_hot for either
+   bootstrap, near what the switch channels alone give.
+
+Transfer device released at turn-off
+   Removing the device that ties the transfer device's gate to the bottom plate, so that the
+   keeper could turn the transfer device off at turn-off, made the drag worse. The falling gate
+   coupled the floating control node to -0.35 V, which held the transfer device on harder. A
+   stronger keeper against a weaker tie did not help either, for the same coupling. The tie
+   stays.
+
+Kit logic cell inside pair_core
+   The zero decode first used the kit's NOR cell. The stress bench walks every device of
+   pair_core from the project's own netlists and stopped at the cell, which is defined only in
+   the kit. The decode now uses a local pair_nor beside pair_inverter.
+
+vcmi follower above 0.25 V
+   With ten follower units on a one-unit replica, vcmi sat at 0.264 V at tt. The follower's drain
+   sits near vdda while the replica's is at its own gate, and the lower threshold of the
+   follower left it 12 mV high. Seven units give 0.243 V at tt and ff_hot and 0.245 V at ss_cold.

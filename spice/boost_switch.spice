@@ -27,9 +27,9 @@ xnhold control gate bottom vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 
 * turn-off path
 * The series device gated by vdda keeps the discharge device below vdda while the gate sits at
-* vin+vdda, and is twice as wide as the discharge device so that its own drain-source voltage
-* stays under 1.32 V while the gate falls.
-xnprotect gate vdda discharge vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stress relief
+* vin+vdda. It is four times as wide as the discharge device, so the middle node stays up while
+* the gate falls and its own drain-source voltage stays low.
+xnprotect gate vdda discharge vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stress relief
 xndischarge discharge onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate below the input in about 0.1 ns
 
 .ends boost_switch
