@@ -339,3 +339,12 @@ vcmi follower above 0.25 V
    With ten follower units on a one-unit replica, vcmi sat at 0.264 V at tt. The follower's drain
    sits near vdda while the replica's is at its own gate, and the lower threshold of the
    follower left it 12 mV high. Seven units give 0.243 V at tt and ff_hot and 0.245 V at ss_cold.
+
+vcmi start-up follows the bias currents
+   With the follower, vcmi no longer waits on a 3 us time constant, but it copies a reference
+   made from the bias currents, and 1 mV of 0.243 V is 0.4 % of those currents. The start-up
+   bench at tt read vcmi within 1 mV 1.26 us after the supply reached 90 % with the 100 ns ramp
+   and 0.81 us with the 10 us ramp. The currents were within 10 % after 0.68 us with the first
+   and as the supply reached 90 % with the second. A vcmi inside the currents' start-up time
+   needs a reference that settles faster than the currents, such as a divider from vdda, which
+   would carry the supply into vcmi. Open.
