@@ -30,8 +30,8 @@ xnhold control gate bottom vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * turn-off path
 * The discharge device is weaker than the series device gated by vdda, so the middle node
 * never falls ahead of the gate and neither device sees more than vdda.
-xnprotect gate vdda discharge vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stress relief
-xndischarge discharge onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate below its source in about 0.2 ns
+xnprotect gate vdda discharge vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stress relief, a larger one loads the gate
+xndischarge discharge onb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of xnprotect, gate below its source in about 0.2 ns
 
 * wiring estimates
 cw_top top vss 1f
