@@ -269,7 +269,7 @@ vcmi reservoir sized from the first-cut dip
    The common-mode fall comes from the bootstraps' turn-off (the next entry), not from the CMFB.
    vcmi is now driven by a source follower in bias_gen with an output resistance near 1 kohm,
    and the reservoir stays. The pair fixture then read at most 0.50 mV at tt, 0.45 mV at
-   ss_cold and 0.69 mV at ff_hot at rst (0.71, 0.55 and 1.27 mV before).
+   ss_cold and 0.71 mV at ff_hot at rst (0.71, 0.55 and 1.27 mV before).
 
 Bootstrap turn-off discharges the OTA output
    When gate_boost or boost_switch turns off, its bottom-plate pull-down turns on while the gate
@@ -279,16 +279,15 @@ Bootstrap turn-off discharges the OTA output
    clocked (pair_front copies at ff_hot). The gate must fall below its source before the bottom
    plate is released. The hold of the bottom-plate pull-down now rises only once the middle node
    of the discharge path (a copy of the gate clipped at vdda less a threshold) has fallen, and
-   the discharge device is 1 um under a 2 um protection device in both bootstraps. The pull-down
-   then turns on 0.10 to 0.14 ns after the gate has crossed below its source. In the pair fixture
-   (pair_front, 8 cycles, DC input, trim code 32) the common mode of pair 1's output now falls
-   117 mV at tt and 139 mV at ff_hot between the comparator clock and rst at the falling p1 edge
-   (257 and 340 mV before), and its difference changes by 8.7 and 20.7 % (32.9 and 51.6 %). At
-   the falling p2 edge it falls 129 and 147 mV (131 and 157 mV before) and the difference
-   changes by 9.4 and 23.9 % (10.4 and 27.7 %). About 50 to 65 mV of each fall comes at the p1e
-   or p2e edge, before any bootstrap turns off. The rest comes while the gate falls, because the
-   top plate still follows the gate for the first 0.1 ns and the floating bottom plate with it,
-   and is still open at ff_hot.
+   the pull-down turns on 0.03 to 0.14 ns after the gate has crossed below its source. In the
+   pair fixture (pair_front, 8 cycles, 31 mV DC input, trim code 32) the common mode of pair
+   1's output now falls 114 mV at tt and 134 mV at ff_hot between the comparator clock and rst
+   at the falling p1 edge (257 and 340 mV before, with 30 mV), and its difference changes by 8.4
+   and 19.9 % (32.9 and 51.6 %). At the falling p2 edge it falls 132 and 152 mV (131 and 157 mV
+   before) and the difference changes by 9.7 and 24.9 % (10.4 and 27.7 %). About 50 to 65 mV
+   of each fall comes at the p1e or p2e edge, before any bootstrap turns off. The rest comes
+   while the gate falls, because the top plate still follows the gate for the first 0.1 ns and
+   the floating bottom plate with it. This is still open at ff_hot and at the p2 edge.
 
 DAC zero lifted after amplify starts
    The DAC-zero bootstrap is started by daz and dbz, which follow the amplify phase. At ss_cold
@@ -320,8 +319,8 @@ Bottom plate dragged down by the top plate
    500 fF at ff_hot, boost_switch still took 85 mV from its source against 121 mV before. The
    lift device of boost_switch is now 0.5 um (it was 2 um) and its transfer device 1 um (it was
    2 um), so the gate falls below the input in about 0.1 ns and the lift device conducts only
-   briefly. The same fixture then read 20 to 26 mV at tt, ss_cold and ff_hot for either
-   bootstrap, near what the switch channels alone give.
+   briefly. The same fixture then read 15 to 26 mV at tt, ss_cold and ff_hot for either
+   bootstrap (boost_switch 54 to 120 mV before), near what the switch channels alone give.
 
 Transfer device released at turn-off
    Removing the device that ties the transfer device's gate to the bottom plate, so that the
@@ -348,3 +347,10 @@ vcmi start-up follows the bias currents
    and as the supply reached 90 % with the second. A vcmi inside the currents' start-up time
    needs a reference that settles faster than the currents, such as a divider from vdda, which
    would carry the supply into vcmi. Open.
+
+Wider protection device lowered the boost
+   A 4 um protection device over a 1 um discharge device in gate_boost brought its drain-source
+   voltage down at turn-off, but its junction on the gate node lowered the boost by about 25 mV,
+   and a 2 um half of stage B's sampling switch read 1.76 kohm at 0.8 V at ss_cold. gate_boost
+   keeps the 2 um protection device over a 0.5 um discharge device, which read 1.46 kohm there.
+   boost_switch, with ten times its gate load on the capacitor, keeps 4 um over 1 um.
