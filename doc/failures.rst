@@ -258,7 +258,13 @@ Bootstrap terminals above 1.32 V at turn-on and turn-off
    0.95 V then read 1.395 V at worst, in the transfer device at turn-on (the top plate 30 mV
    above vdda and the gate 40 mV below vss by coupling from the phase edges).
    In the stress deck the bootstraps read 1.40 V at tt and ff_hot and 1.45 V at ss_cold, where
-   the bottom-plate hold rises only to onb less one threshold at turn-off. This is still open.
+   the bottom-plate hold rises only to onb less one threshold at turn-off. The hold now rises to
+   onb through its resistor, and boost_switch's protection device is four times its discharge
+   device. The stress deck then read 1.45 V at tt and 1.59 V at ff_hot on the pair cores. The
+   largest are the summing and top-plate switches whose floating top plates go below vss, during
+   the supply ramp at ff_hot and with the overranged input at tt. The bootstraps read at most
+   1.41 V at tt (gate_boost's protection device at turn-off), and at ff_hot the zero decode
+   (pair_nor) reads 1.41 V from its output above vddd. This is still open.
 
 vcmi reservoir sized from the first-cut dip
    The first cut's 2 pF on vcmi moved 10 to 12 mV at each rst in the pair fixture at ss_cold,
