@@ -263,8 +263,9 @@ Bootstrap terminals above 1.32 V at turn-on and turn-off
    device. The stress deck then read 1.45 V at tt and 1.59 V at ff_hot on the pair cores. The
    largest are the summing and top-plate switches whose floating top plates go below vss, during
    the supply ramp at ff_hot and with the overranged input at tt. The bootstraps read at most
-   1.41 V at tt (gate_boost's protection device at turn-off), and at ff_hot the zero decode
-   (pair_nor) reads 1.41 V from its output above vddd. This is still open.
+   1.41 V, on gate_boost's protection device at turn-off at tt and its kick device at turn-on at
+   ff_hot, and at ff_hot the zero decode (pair_nor) reads 1.41 V from its output above vddd.
+   This is still open.
 
 vcmi reservoir sized from the first-cut dip
    The first cut's 2 pF on vcmi moved 10 to 12 mV at each rst in the pair fixture at ss_cold,
