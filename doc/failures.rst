@@ -258,7 +258,14 @@ Bootstrap terminals above 1.32 V at turn-on and turn-off
    0.95 V then read 1.395 V at worst, in the transfer device at turn-on (the top plate 30 mV
    above vdda and the gate 40 mV below vss by coupling from the phase edges).
    In the stress deck the bootstraps read 1.40 V at tt and ff_hot and 1.45 V at ss_cold, where
-   the bottom-plate hold rises only to onb less one threshold at turn-off. This is still open.
+   the bottom-plate hold rises only to onb less one threshold at turn-off. The hold now rises to
+   onb through its resistor, and boost_switch's protection device is four times its discharge
+   device. The stress deck then read 1.45 V at tt and 1.59 V at ff_hot on the pair cores. The
+   largest are the summing and top-plate switches whose floating top plates go below vss, during
+   the supply ramp at ff_hot and with the overranged input at tt. The bootstraps read at most
+   1.41 V, on gate_boost's protection device at turn-off at tt and its kick device at turn-on at
+   ff_hot, and at ff_hot the zero decode (pair_nor) reads 1.41 V from its output above vddd.
+   This is still open.
 
 vcmi reservoir sized from the first-cut dip
    The first cut's 2 pF on vcmi moved 10 to 12 mV at each rst in the pair fixture at ss_cold,
@@ -266,8 +273,10 @@ vcmi reservoir sized from the first-cut dip
    The charge comes from the output common mode, which falls 180 to 300 mV below vcmo between
    the clk edge and rst, so stage B's bottom plates move while its top plates connect to vcmi.
    The reservoir is now 59 pF (eight 70 um cap_cmim cells), which held the move to 0.7 mV at tt.
-   The common-mode fall comes from the bootstraps' turn-off (the next entry), not from the CMFB,
-   and is still open.
+   The common-mode fall comes from the bootstraps' turn-off (the next entry), not from the CMFB.
+   vcmi is now driven by a source follower in bias_gen with an output resistance near 1 kohm,
+   and the reservoir stays. The pair fixture then read at most 0.50 mV at tt, 0.45 mV at
+   ss_cold and 0.71 mV at ff_hot at rst (0.71, 0.55 and 1.27 mV before).
 
 Bootstrap turn-off discharges the OTA output
    When gate_boost or boost_switch turns off, its bottom-plate pull-down turns on while the gate
@@ -275,16 +284,80 @@ Bootstrap turn-off discharges the OTA output
    falls to vss. Where that node is an OTA output, its common mode falls 100 to 290 mV and its
    difference shrinks by 13 to 46 %, about 0.45 ns after the comparators that read it are
    clocked (pair_front copies at ff_hot). The gate must fall below its source before the bottom
-   plate is released. Open.
+   plate is released. The hold of the bottom-plate pull-down now rises only once the middle node
+   of the discharge path (a copy of the gate clipped at vdda less a threshold) has fallen, and
+   the pull-down turns on 0.03 to 0.14 ns after the gate has crossed below its source. In the
+   pair fixture (pair_front, 8 cycles, 31 mV DC input, trim code 32) the common mode of pair
+   1's output now falls 114 mV at tt and 134 mV at ff_hot between the comparator clock and rst
+   at the falling p1 edge (257 and 340 mV before, with 30 mV), and its difference changes by 8.4
+   and 19.9 % (32.9 and 51.6 %). At the falling p2 edge it falls 132 and 152 mV (131 and 157 mV
+   before) and the difference changes by 9.7 and 24.9 % (10.4 and 27.7 %). About 50 to 65 mV
+   of each fall comes at the p1e or p2e edge, before any bootstrap turns off. The rest comes
+   while the gate falls, because the top plate still follows the gate for the first 0.1 ns and
+   the floating bottom plate with it. This is still open at ff_hot and at the p2 edge.
 
 DAC zero lifted after amplify starts
    The DAC-zero bootstrap is started by daz and dbz, which follow the amplify phase. At ss_cold
    the Cs bottom plates reach vcmo only 1.4 ns into amplify, which costs about 1 ns of the
    41.2 ns net amplify time for a zero decision. The zero can be taken from the reference
-   switches instead. Open.
+   switches instead. It now is: Cs is two halves, and a zero takes one half of each side to refp
+   and the other to refn through the same switches as a plus or minus decision. The decision
+   signals are gated by the amplify phase inside the sub-ADC, so the bootstrap could not have
+   been started during rst without a new port. At ss_cold the halves settle within 1 mV of refp
+   and refn 2.9 to 4.8 ns into amplify, like the halves of a plus or minus decision, so a zero
+   is no longer later than the other decisions. It is not at its level by the start of
+   amplify, and the refn half is the slower one, because its NMOS switch has 0.68 V of gate drive
+   and two gates of decode ahead of it.
 
 Floating top plates below vss at hot corners
    With the output common mode pulled down, top plates that hold a sample reach -0.08 V
    (stage 1) to -0.18 V (the next pair) at ff_hot, and the off switches to vcmi leak enough to
    move the stage output by 0.3 to 2.1 mV, depending on the signal. Nothing leaks at ss_cold,
-   where the residue row is measured. Open.
+   where the residue row is measured. With the new turn-off, pair 1's top plates stay above
+   -0.07 V at tt and ff_hot, but the next pair's stage-A top plates still reach -0.16 V at tt and
+   -0.18 V at ff_hot (-0.18 and -0.19 V before). Their leakage has not been measured again, and
+   this stays open for the stage after the first.
+
+Bottom plate dragged down by the top plate
+   With the bottom-plate pull-down held off until the gate was down, the bottom plate still fell
+   with the gate. While the gate falls, the transfer device stays on and its gate node is held
+   to the bottom plate, so the top plate follows the gate and takes the bottom plate below its
+   source, and the lift device refills it from the source. In a fixture with the source on
+   500 fF at ff_hot, boost_switch still took 85 mV from its source against 121 mV before. The
+   lift device of boost_switch is now 0.5 um (it was 2 um) and its transfer device 1 um (it was
+   2 um), so the gate falls below the input in about 0.1 ns and the lift device conducts only
+   briefly. The same fixture then read 15 to 26 mV at tt, ss_cold and ff_hot for either
+   bootstrap (boost_switch 54 to 120 mV before), near what the switch channels alone give.
+
+Transfer device released at turn-off
+   Removing the device that ties the transfer device's gate to the bottom plate, so that the
+   keeper could turn the transfer device off at turn-off, made the drag worse. The falling gate
+   coupled the floating control node to -0.35 V, which held the transfer device on harder. A
+   stronger keeper against a weaker tie did not help either, for the same coupling. The tie
+   stays.
+
+Kit logic cell inside pair_core
+   The zero decode first used the kit's NOR cell. The stress bench walks every device of
+   pair_core from the project's own netlists and stopped at the cell, which is defined only in
+   the kit. The decode now uses a local pair_nor beside pair_inverter.
+
+vcmi follower above 0.25 V
+   With ten follower units on a one-unit replica, vcmi sat at 0.264 V at tt. The follower's drain
+   sits near vdda while the replica's is at its own gate, and the lower threshold of the
+   follower left it 12 mV high. Seven units give 0.243 V at tt and ff_hot and 0.245 V at ss_cold.
+
+vcmi start-up follows the bias currents
+   With the follower, vcmi no longer waits on a 3 us time constant, but it copies a reference
+   made from the bias currents, and 1 mV of 0.243 V is 0.4 % of those currents. The start-up
+   bench at tt read vcmi within 1 mV 1.26 us after the supply reached 90 % with the 100 ns ramp
+   and 0.81 us with the 10 us ramp. The currents were within 10 % after 0.68 us with the first
+   and as the supply reached 90 % with the second. A vcmi inside the currents' start-up time
+   needs a reference that settles faster than the currents, such as a divider from vdda, which
+   would carry the supply into vcmi. Open.
+
+Wider protection device lowered the boost
+   A 4 um protection device over a 1 um discharge device in gate_boost brought its drain-source
+   voltage down at turn-off, but its junction on the gate node lowered the boost by about 25 mV,
+   and a 2 um half of stage B's sampling switch read 1.76 kohm at 0.8 V at ss_cold. gate_boost
+   keeps the 2 um protection device over a 0.5 um discharge device, which read 1.46 kohm there.
+   boost_switch, with ten times its gate load on the capacitor, keeps 4 um over 1 um.
