@@ -176,3 +176,48 @@ Phase generator with one gate from tap to line stopped the pair benches
    -0.95 Vref. The same decks had run gamma at tt and the residue of sample 1 at ss_cold through
    on the first-cut phase generator. The first-cut phase generator is back; the cause of the
    stops with the faster one has not been traced yet.
+
+Booster offsets from unlike current sources
+   The first gain-boosting amplifiers used only one side of their input pair, with the sink,
+   the tail and the load each copied from a different mirror. Any ratio error between them had
+   to be taken up by the input pair, and the fold nodes sat 9 to 57 mV away from their
+   reference across tt, ss_cold, ss_hot and ff_hot_low, more than the 30 mV window that the
+   0.4 V swing edge leaves at 85 C. Each booster now folds both input drains and has a mirror
+   load, so the two input currents balance whatever the absolute currents are.
+
+PMOS booster common gate at the wrong density
+   The common-gate device of the PMOS-cascode booster was drawn at four times the density of
+   its bias diode, which lifted the booster's fold node above pref and put its current source
+   in triode. The booster could not pull the top node up, so it sat 140 mV under pref at tt and
+   the PMOS cascode lost saturation. The common gate is now a quarter of the diode's density, so
+   its fold node sits under pref.
+
+Fold and top references from triode devices
+   A diode over a triode device set the fold reference to 0.18 V at ss_cold and 0.28 V at
+   ss_hot, while the fold window at the 0.4 V edge is about 0.19 to 0.21 V at 85 C. Both
+   references are now a bias_gen current through rppd, which gives 0.19 to 0.22 V for the fold
+   and 0.13 to 0.14 V under vdda for the top nodes at the eight corners and crossings.
+
+Sinks starved against the tail
+   The branch current is the difference between the folding sink and half the tail, so a few
+   percent of ratio error in either becomes tens of percent in the branch. With the sink diode
+   fed straight from a PMOS copy of the tail's unit, a 2 um PMOS diode meant to drop that copy to
+   the tail's drain voltage left no branch current at all at ss_cold and 6.5 uA at ss_hot. The
+   drop diode is now 32 um wide. The branch still runs from 9 uA at ss_cold to 39 uA at ff_hot
+   (23 uA at tt), which is open.
+
+Slow common-mode settling behind large source gates
+   The long PMOS sources of the gain-boosted OTA (96 um each) first hung entirely on cmc, which
+   put about 1 pF of gate on the CMFB node against 100 fF of sense and 24 fF of refresh
+   capacitance. The switched-capacitor loop then moved the node by about 2 % a phase and took
+   more than a microsecond to settle from the operating point. The residue bench's trim search
+   at 99 ns read a pair that had not settled, and the first levels missed by up to 189 mV at
+   ss_cold. Half of each source now hangs on cmref from the replica and half on cmc.
+
+Trim range shrank with the input gm
+   The input pair's gm roughly doubled while the trim kept the first cut's reference current,
+   so the full trim range fell to about 2.5 mV at ss_cold. The residue bench's search ended at
+   code 0 and the residue read 1.08 % and 2.83 % in mismatch samples 1 and 2. The trim reference
+   is now five times the first cut's, which gives steps of 0.19 mV at ss_cold, 0.25 mV at tt and
+   0.31 mV at ff_hot, and the replica carries a copy of half the trim current, because the
+   trim is now a visible part of the branch current.
