@@ -209,15 +209,17 @@ Sinks starved against the tail
 Slow common-mode settling behind large source gates
    The long PMOS sources of the gain-boosted OTA (96 um each) first hung entirely on cmc, which
    put about 1 pF of gate on the CMFB node against 100 fF of sense and 24 fF of refresh
-   capacitance. The switched-capacitor loop then moved the node by about 2 % a phase and took
-   more than a microsecond to settle from the operating point. The residue bench's trim search
-   at 99 ns read a pair that had not settled, and the first levels missed by up to 189 mV at
-   ss_cold. Half of each source now hangs on cmref from the replica and half on cmc.
+   capacitance. The residue bench's trim search at 99 ns then read a pair that had not settled,
+   and the first levels missed by up to 189 mV at ss_cold. Half of each source now hangs on cmref
+   from the replica and half on cmc. This is not enough: the operating point leaves cmfb near
+   ground, the outputs start near vdda, and at ss_cold (mismatch sample 1) the output common
+   mode still takes about 900 ns to reach vcmo. The one-cycle trim search therefore picks code 0
+   and the residue reads 2.96 %. This is open.
 
 Trim range shrank with the input gm
    The input pair's gm roughly doubled while the trim kept the first cut's reference current,
    so the full trim range fell to about 2.5 mV at ss_cold. The residue bench's search ended at
-   code 0 and the residue read 1.08 % and 2.83 % in mismatch samples 1 and 2. The trim reference
+   code 0 and the residue read 2.83 % and 1.08 % in mismatch samples 1 and 2. The trim reference
    is now five times the first cut's, which gives steps of 0.19 mV at ss_cold, 0.25 mV at tt and
    0.31 mV at ff_hot, and the replica carries a copy of half the trim current, because the
    trim is now a visible part of the branch current.
