@@ -211,10 +211,19 @@ Slow common-mode settling behind large source gates
    put about 1 pF of gate on the CMFB node against 100 fF of sense and 24 fF of refresh
    capacitance. The residue bench's trim search at 99 ns then read a pair that had not settled,
    and the first levels missed by up to 189 mV at ss_cold. Half of each source now hangs on cmref
-   from the replica and half on cmc. This is not enough: the operating point leaves cmfb near
-   ground, the outputs start near vdda, and at ss_cold (mismatch sample 1) the output common
-   mode still takes about 900 ns to reach vcmo. The one-cycle trim search therefore picks code 0
-   and the residue reads 2.96 %. This is open.
+   from the replica and half on cmc. This was not enough. Only capacitors and gates reach cmfb,
+   so the operating point leaves it where the bench's shunt puts it (0.4 V at ss_cold against
+   0.64 V for balance), the outputs start at vdda and the sources sit in triode. The refresh
+   charge then moved cmfb by only about 45 mV a phase, and at
+   ss_cold (mismatch sample 1) the output common mode took about 900 ns to reach vcmo. The
+   one-cycle trim search picked code 0 and the residue read 2.96 %. Larger refresh capacitors
+   alone (60 fF against 30 fF of sense) still took 700 ns, because the start is spent in triode.
+   Each output now drives an NMOS follower into cmfb, which holds cmfb at most one threshold
+   below the higher output. The operating point then starts the loop in its linear range, and
+   the follower is off while the outputs swing (cmfb sits at 0.64 to 0.97 V, the outputs at
+   most at 0.8 V). With the larger refresh capacitors the output common mode is within 10 mV of
+   vcmo 150 ns after the operating point at ss_cold (sample 1) and 200 ns after it at ff_hot.
+   At tt it is within 7 mV of its final level (6 mV under vcmo) after 200 ns.
 
 Trim range shrank with the input gm
    The input pair's gm roughly doubled while the trim kept the first cut's reference current,

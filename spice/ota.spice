@@ -95,12 +95,16 @@ xpretr cmref trimg vdda vdda sg13_lv_pmos w=1.8u l=4u ng=6 as=0.612p ad=0.612p p
 xpreps reptop cmref vdda vdda sg13_lv_pmos w=25.6u l=1u ng=4 as=8.704p ad=8.704p ps=52.88u pd=52.88u ; a third over a fifth of a source, which takes up the mirror errors of the copy
 
 * switched-capacitor cmfb
-xcsensep outp cmfb cap_cmim w=5.8u l=5.8u ; 50 ff sense
-xcsensen outn cmfb cap_cmim w=5.8u l=5.8u ; 50 ff sense
-xcp1 rp1t rp1b cap_cmim w=4u l=4u ; 24 ff refresh
-xcp2 rp2t rp2b cap_cmim w=4u l=4u ; 24 ff refresh
-xcn1 rn1t rn1b cap_cmim w=4u l=4u ; 24 ff refresh
-xcn2 rn2t rn2b cap_cmim w=4u l=4u ; 24 ff refresh
+xcsensep outp cmfb cap_cmim w=4.4u l=4.4u ; 30 ff sense, small beside the refresh
+xcsensen outn cmfb cap_cmim w=4.4u l=4.4u ; 30 ff sense, small beside the refresh
+* Only capacitors and gates reach cmfb, so the operating point can leave it low, with the outputs at vdda and the sources in triode, where the refresh moves it only 45 mV a phase.
+* Each output holds cmfb at most one threshold below it, so the loop starts in its linear range. The followers are off while the outputs swing, because cmfb runs above 0.64 V and the outputs below 0.8 V.
+xclampp vdda outp cmfb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short and narrow, a light gate on the output
+xclampn vdda outn cmfb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short and narrow, a light gate on the output
+xcp1 rp1t rp1b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
+xcp2 rp2t rp2b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
+xcn1 rn1t rn1b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
+xcn2 rn2t rn2b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
 
 xsp1a rp1t vcmo p1 p1b vdda vss ota_switch
 xsp1b rp1b cmref p1 p1b vdda vss ota_switch
@@ -151,8 +155,8 @@ xit0 trim0 trimb0 vdda vss ota_inverter
 .ends ota
 
 .subckt ota_switch a b on onb vdda vss
-xn a on b vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, refresh caps are 24 ff
-xp a onb b vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, refresh caps are 24 ff
+xn a on b vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, refresh caps are 60 ff
+xp a onb b vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, refresh caps are 60 ff
 .ends ota_switch
 
 .subckt ota_inverter a y vdda vss
