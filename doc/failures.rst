@@ -225,6 +225,13 @@ Slow common-mode settling behind large source gates
    vcmo 150 ns after the operating point at ss_cold (sample 1) and 200 ns after it at ff_hot.
    At tt it is within 7 mV of its final level (6 mV under vcmo) after 200 ns.
 
+Operating point lost behind a short start follower
+   The first start followers into cmfb were 0.13 um long. At ss_cold (mismatch sample 1) with
+   trim code 40, gmin stepping and source stepping both failed in the residue bench's trim
+   search, the transient started without an operating point and ngspice stopped with 'timestep
+   too small'. The same deck solved without the followers, and with 0.5 um followers it solved
+   by dynamic gmin stepping alone. The followers are now 0.5 um long.
+
 Trim range shrank with the input gm
    The input pair's gm roughly doubled while the trim kept the first cut's reference current,
    so the full trim range fell to about 2.5 mV at ss_cold. The residue bench's search ended at

@@ -99,8 +99,8 @@ xcsensep outp cmfb cap_cmim w=4.4u l=4.4u ; 30 ff sense, small beside the refres
 xcsensen outn cmfb cap_cmim w=4.4u l=4.4u ; 30 ff sense, small beside the refresh
 * Only capacitors and gates reach cmfb, so the operating point can leave it low, with the outputs at vdda and the sources in triode, where the refresh moves it only 45 mV a phase.
 * Each output holds cmfb at most one threshold below it, so the loop starts in its linear range. The followers are off while the outputs swing, because cmfb runs above 0.64 V and the outputs below 0.8 V.
-xclampp vdda outp cmfb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short and narrow, a light gate on the output
-xclampn vdda outn cmfb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short and narrow, a light gate on the output
+xclampp vdda outp cmfb vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long enough for a clean operating point, 0.13 um stalled gmin stepping at ss_cold
+xclampn vdda outn cmfb vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long enough for a clean operating point, 0.13 um stalled gmin stepping at ss_cold
 xcp1 rp1t rp1b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
 xcp2 rp2t rp2b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
 xcn1 rn1t rn1b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
