@@ -221,9 +221,15 @@ Slow common-mode settling behind large source gates
    Each output now drives an NMOS follower into cmfb, which holds cmfb at most one threshold
    below the higher output. The operating point then starts the loop in its linear range, and
    the follower is off while the outputs swing (cmfb sits at 0.64 to 0.97 V, the outputs at
-   most at 0.8 V). With the larger refresh capacitors the output common mode is within 10 mV of
-   vcmo 150 ns after the operating point at ss_cold (sample 1) and 200 ns after it at ff_hot.
-   At tt it is within 7 mV of its final level (6 mV under vcmo) after 200 ns.
+   most at 0.8 V). With the larger refresh capacitors and 0.13 um followers the output common
+   mode was within 10 mV of vcmo 150 ns after the operating point at ss_cold (sample 1) and
+   200 ns after it at ff_hot. The 0.5 um followers (see below) start cmfb higher, 0.77 V at
+   ss_cold against 0.64 V for balance, so the outputs first fall to 237 mV under vcmo. The
+   common mode is then within 10 mV of vcmo after 150 ns at ff_hot, 250 ns at tt and 400 ns at
+   ss_cold (sample 1), and within 20 mV after 200 ns at every one of them. This is still short
+   of the residue bench's one-cycle trim search. At ss_cold the search reads the summing nodes
+   10 to 16 mV apart at 99 ns, ends at code 0 and the residue reads 1.67 % (sample 1), so the
+   residue is open.
 
 Operating point lost behind a short start follower
    The first start followers into cmfb were 0.13 um long. At ss_cold (mismatch sample 1) with
