@@ -288,3 +288,72 @@ Floating top plates below vss at hot corners
    (stage 1) to -0.18 V (the next pair) at ff_hot, and the off switches to vcmi leak enough to
    move the stage output by 0.3 to 2.1 mV, depending on the signal. Nothing leaks at ss_cold,
    where the residue row is measured. Open.
+
+Booster offsets from unlike current sources
+   The first gain-boosting amplifiers used only one side of their input pair, with the sink,
+   the tail and the load each copied from a different mirror. Any ratio error between them had
+   to be taken up by the input pair, and the fold nodes sat 9 to 57 mV away from their
+   reference across tt, ss_cold, ss_hot and ff_hot_low, more than the 30 mV window that the
+   0.4 V swing edge leaves at 85 C. Each booster now folds both input drains and has a mirror
+   load, so the two input currents balance whatever the absolute currents are.
+
+PMOS booster common gate at the wrong density
+   The common-gate device of the PMOS-cascode booster was drawn at four times the density of
+   its bias diode, which lifted the booster's fold node above pref and put its current source
+   in triode. The booster could not pull the top node up, so it sat 140 mV under pref at tt and
+   the PMOS cascode lost saturation. The common gate is now a quarter of the diode's density, so
+   its fold node sits under pref.
+
+Fold and top references from triode devices
+   A diode over a triode device set the fold reference to 0.18 V at ss_cold and 0.28 V at
+   ss_hot, while the fold window at the 0.4 V edge is about 0.19 to 0.21 V at 85 C. Both
+   references are now a bias_gen current through rppd, which gives 0.19 to 0.22 V for the fold
+   and 0.13 to 0.14 V under vdda for the top nodes at the eight corners and crossings.
+
+Sinks starved against the tail
+   The branch current is the difference between the folding sink and half the tail, so a few
+   percent of ratio error in either becomes tens of percent in the branch. With the sink diode
+   fed straight from a PMOS copy of the tail's unit, a 2 um PMOS diode meant to drop that copy to
+   the tail's drain voltage left no branch current at all at ss_cold and 6.5 uA at ss_hot. The
+   drop diode is now 32 um wide. The branch still runs from 9 uA at ss_cold to 39 uA at ff_hot
+   (23 uA at tt), which is open.
+
+Slow common-mode settling behind large source gates
+   The long PMOS sources of the gain-boosted OTA (96 um each) first hung entirely on cmc, which
+   put about 1 pF of gate on the CMFB node against 100 fF of sense and 24 fF of refresh
+   capacitance. The residue bench's trim search at 99 ns then read a pair that had not settled,
+   and the first levels missed by up to 189 mV at ss_cold. Half of each source now hangs on cmref
+   from the replica and half on cmc. This was not enough. Only capacitors and gates reach cmfb,
+   so the operating point leaves it where the bench's shunt puts it (0.4 V at ss_cold against
+   0.64 V for balance), the outputs start at vdda and the sources sit in triode. The refresh
+   charge then moved cmfb by only about 45 mV a phase, and at
+   ss_cold (mismatch sample 1) the output common mode took about 900 ns to reach vcmo. The
+   one-cycle trim search picked code 0 and the residue read 2.96 %. Larger refresh capacitors
+   alone (60 fF against 30 fF of sense) still took 700 ns, because the start is spent in triode.
+   Each output now drives an NMOS follower into cmfb, which holds cmfb at most one threshold
+   below the higher output. The operating point then starts the loop in its linear range, and
+   the follower is off while the outputs swing (cmfb sits at 0.64 to 0.97 V, the outputs at
+   most at 0.8 V). With the larger refresh capacitors and 0.13 um followers the output common
+   mode was within 10 mV of vcmo 150 ns after the operating point at ss_cold (sample 1) and
+   200 ns after it at ff_hot. The 0.5 um followers (see below) start cmfb higher, 0.77 V at
+   ss_cold against 0.64 V for balance, so the outputs first fall to 237 mV under vcmo. The
+   common mode is then within 10 mV of vcmo after 150 ns at ff_hot, 250 ns at tt and 400 ns at
+   ss_cold (sample 1), and within 20 mV after 200 ns at every one of them. This is still short
+   of the residue bench's one-cycle trim search. At ss_cold the search reads the summing nodes
+   10 to 16 mV apart at 99 ns, ends at code 0 and the residue reads 1.67 % (sample 1), so the
+   residue is open.
+
+Operating point lost behind a short start follower
+   The first start followers into cmfb were 0.13 um long. At ss_cold (mismatch sample 1) with
+   trim code 40, gmin stepping and source stepping both failed in the residue bench's trim
+   search, the transient started without an operating point and ngspice stopped with 'timestep
+   too small'. The same deck solved without the followers, and with 0.5 um followers it solved
+   by dynamic gmin stepping alone. The followers are now 0.5 um long.
+
+Trim range shrank with the input gm
+   The input pair's gm roughly doubled while the trim kept the first cut's reference current,
+   so the full trim range fell to about 2.5 mV at ss_cold. The residue bench's search ended at
+   code 0 and the residue read 2.83 % and 1.08 % in mismatch samples 1 and 2. The trim reference
+   is now five times the first cut's, which gives steps of 0.19 mV at ss_cold, 0.25 mV at tt and
+   0.31 mV at ff_hot, and the replica carries a copy of half the trim current, because the
+   trim is now a visible part of the branch current.
