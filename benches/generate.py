@@ -4,7 +4,6 @@
 Run `python3 benches/generate.py` after changing a stimulus; the decks are committed with it.
 """
 
-import math
 import sys
 import textwrap
 from pathlib import Path
@@ -168,7 +167,10 @@ SERVO_GAIN = 30
 # at 1 Hz the capacitors are open and each summing node sits on the 1 Gohm divider between its
 # output and its set source, loaded by the 10 Gohm shunt
 DIVIDER = 2.1
-BETA_DC = 1 / DIVIDER
+# gate_boost instances that are on in each amplify state: (gate, source, state)
+LIFTED_GATES = [("sample_gate_p", "outp", 0), ("sample_gate_n", "outn", 0),
+                ("zero_gate_a", "vcmo", 0), ("zero_gate_b", "vcmo", 1)]
+LIFT = 0.8
 
 
 def stability():
@@ -246,6 +248,14 @@ def stability():
         "rsum_fn fbn xdut.sumn 1G",
         "rsum_ip xdut.sump sum_set_p 1G",
         "rsum_in xdut.sumn sum_set_n 1G",
+        # The operating point leaves every bootstrap capacitor uncharged and its gate near 1 V. Each
+        # gate that is on in a state is held above its source by the lift that the capacitor gives
+        # in the running circuit (about four times its gate load, so 0.8 vdd), and let go otherwise.
+        f".param lift = {{{LIFT:g}*vdd}}",
+    ]
+    for gate, source, _ in LIFTED_GATES:
+        lines += [f"vlift_{gate} lift_{gate} {source} dc {{lift}}", f"rlift_{gate} lift_{gate} xdut.{gate} 1T"]
+    lines += [
         ".control",
         "set set_cm = 0.25",
         "set set_dm = 0",
@@ -257,6 +267,7 @@ def stability():
     common = [("vinj_cm", "iinj_cm", "cmc", "cmfb", 1)]
     for level, stage in ((0, "stage A"), (1, "stage B")):
         lines += [f"* {stage} amplifies", f"alterparam clock_level = {level}", "reset"]
+        lines += [f"alter rlift_{gate} = {1 if state == level else 1e12:g}" for gate, _, state in LIFTED_GATES]
         for swing, where in SWING_LEVELS:
             case = f"{stage}, {where}"
             steps = SEARCH_STEPS if swing == 0 else SEARCH_STEPS - 1
@@ -293,7 +304,9 @@ def stability():
             body = []
             # each ac run makes a new plot, so every figure is printed before the next break is driven
             body += middlebrook_control("dm", differential, "dec 40 1 20g").rstrip().splitlines()
-            body += ["meas ac dm_low find dm_mag at=1", f"let dc_gain = dm_low + {20 * math.log10(1 / BETA_DC):.4f}"]
+            # the gain comes from the OTA's own input and output, because leakage moves the 1 Hz divider at hot corners
+            body += ["let ota_gain = db((v(outp) - v(outn))/(v(xdut.sump) - v(xdut.sumn)))",
+                     "meas ac dc_gain find ota_gain at=1"]
             body += [f'echo "note: {case}: loop gain $&dm_dc dB at 1 kHz, crossover $&dm_ugf Hz"',
                      'echo "phase_margin_deg = $&dm_pm"', 'echo "dc_gain_db = $&dc_gain"']
             body += middlebrook_control("cm", common).rstrip().splitlines()

@@ -106,25 +106,30 @@ xcp2 rp2t rp2b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each 
 xcn1 rn1t rn1b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
 xcn2 rn2t rn2b cap_cmim w=6.2u l=6.2u ; 60 ff refresh, twice the sense, so each phase moves the sense voltage two thirds of the way
 
+* top plates follow the outputs from 0.4 to 0.8 V and need both devices
 xsp1a rp1t vcmo p1 p1b vdda vss ota_switch
-xsp1b rp1b cmref p1 p1b vdda vss ota_switch
 xsp1c rp1t outp p2 p2b vdda vss ota_switch
-xsp1d rp1b cmfb p2 p2b vdda vss ota_switch
 xsp2a rp2t vcmo p2 p2b vdda vss ota_switch
-xsp2b rp2b cmref p2 p2b vdda vss ota_switch
 xsp2c rp2t outp p1 p1b vdda vss ota_switch
-xsp2d rp2b cmfb p1 p1b vdda vss ota_switch
 xsn1a rn1t vcmo p1 p1b vdda vss ota_switch
-xsn1b rn1b cmref p1 p1b vdda vss ota_switch
 xsn1c rn1t outn p2 p2b vdda vss ota_switch
-xsn1d rn1b cmfb p2 p2b vdda vss ota_switch
 xsn2a rn2t vcmo p2 p2b vdda vss ota_switch
-xsn2b rn2b cmref p2 p2b vdda vss ota_switch
 xsn2c rn2t outn p1 p1b vdda vss ota_switch
-xsn2d rn2b cmfb p1 p1b vdda vss ota_switch
+
+* bottom plates
+* cmref and cmfb stay above about 0.6 V, so a PMOS alone passes them. Each sits in its own well on the cmref or cmfb side, because with the well on vdda the body effect left it nearly off at ss_cold.
+xsp1b rp1b p1b cmref cmref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p1
+xsp1d rp1b p2b cmfb cmfb sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p2
+xsp2b rp2b p2b cmref cmref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p2
+xsp2d rp2b p1b cmfb cmfb sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p1
+xsn1b rn1b p1b cmref cmref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p1
+xsn1d rn1b p2b cmfb cmfb sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p2
+xsn2b rn2b p2b cmref cmref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p2
+xsn2d rn2b p1b cmfb cmfb sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on in p1
 
 * offset trim
 * Each bit steers its own current to foldp when set. The extra current starves the outp cascode, so a higher code raises outp.
+* The foldp side of each bit has its gate on vbs (about 0.35 V) in place of the inverted bit. A cleared bit (gate at vss) takes the current to foldn, and a set bit (gate at vdda) leaves it to the vbs side.
 xntrim trimg ibias vss vss sg13_lv_nmos w=6u l=2u ng=5 as=2.04p ad=2.04p ps=16.08u pd=16.08u ; plus and minus 8 mv input-referred in 0.25 mv steps at tt
 xptrim trimg trimg vdda vdda sg13_lv_pmos w=11.1u l=4u ng=37 as=3.774p ad=3.774p ps=47.36u pd=47.36u ; one 0.3u finger gives the unit current
 xpt5 t5 trimg vdda vdda sg13_lv_pmos w=9.6u l=4u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u ; 32 units
@@ -134,23 +139,17 @@ xpt2 t2 trimg vdda vdda sg13_lv_pmos w=1.2u l=4u ng=4 as=0.408p ad=0.408p ps=5.1
 xpt1 t1 trimg vdda vdda sg13_lv_pmos w=0.6u l=4u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u ; 2 units
 xpt0 t0 trimg vdda vdda sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 1 unit
 xst5n foldn trim5 t5 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; steering
-xst5p foldp trimb5 t5 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; steering
+xst5p foldp vbs t5 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; steering against vbs
 xst4n foldn trim4 t4 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
-xst4p foldp trimb4 t4 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
+xst4p foldp vbs t4 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering against vbs
 xst3n foldn trim3 t3 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
-xst3p foldp trimb3 t3 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
+xst3p foldp vbs t3 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering against vbs
 xst2n foldn trim2 t2 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
-xst2p foldp trimb2 t2 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
+xst2p foldp vbs t2 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering against vbs
 xst1n foldn trim1 t1 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
-xst1p foldp trimb1 t1 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
+xst1p foldp vbs t1 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering against vbs
 xst0n foldn trim0 t0 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
-xst0p foldp trimb0 t0 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering
-xit5 trim5 trimb5 vdda vss ota_inverter
-xit4 trim4 trimb4 vdda vss ota_inverter
-xit3 trim3 trimb3 vdda vss ota_inverter
-xit2 trim2 trimb2 vdda vss ota_inverter
-xit1 trim1 trimb1 vdda vss ota_inverter
-xit0 trim0 trimb0 vdda vss ota_inverter
+xst0p foldp vbs t0 vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steering against vbs
 
 .ends ota
 
@@ -159,5 +158,3 @@ xn a on b vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u 
 xp a onb b vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, refresh caps are 60 ff
 .ends ota_switch
 
-.subckt ota_inverter a y vdda vss
-.ends ota_inverter
