@@ -162,11 +162,14 @@ BOOSTERS = [("bnp", "gnp", "outp NMOS cascode"), ("bnn", "gnn", "outn NMOS casco
             ("bpp", "gpp", "outp PMOS cascode"), ("bpn", "gpn", "outn PMOS cascode")]
 SWING_LEVELS = [(0.0, "mid-swing"), (0.4, "outp at 0.8 V"), (-0.4, "outp at 0.4 V")]
 SETTLE_LIMIT = 5e-3
-SEARCH_STEPS = 3
+SEARCH_STEPS = 2
 SERVO_GAIN = 30
-# at 1 Hz the capacitors are open and each summing node sits on the 1 Gohm divider between its
-# output and its set source, loaded by the 10 Gohm shunt
-DIVIDER = 2.1
+# At DC each summing node sits near halfway between its output and its set source, so the set
+# level starts from 2 vcmi - vcmo, and leakage and the divider's own error are taken up by the
+# servo gain. The output difference follows the negated set difference. Its servo reads the
+# forward side of the loop breaks, so the injection breaks it together with the 1 Gohm paths.
+SUM_SET_CM = "(2*v(vcmi) - v(vcmo) - 100*((v(xdut.sump) + v(xdut.sumn))/2 - v(vcmi)))"
+SWING_SET_DM = "(v(swing) + 10*(v(swing) - v(fbp) + v(fbn)))"
 # gate_boost instances that are on in each amplify state: (gate, source, state)
 LIFTED_GATES = [("sample_gate_p", "outp", 0), ("sample_gate_n", "outn", 0),
                 ("zero_gate_a", "vcmo", 0), ("zero_gate_b", "vcmo", 1)]
@@ -178,21 +181,22 @@ def stability():
 
     The pair is loaded by its own sub-ADCs and by the flash, whose dummy network is the lightest
     load that any pair sees. Bench-only 1 Gohm paths set the DC levels that capacitors leave
-    open: each summing node from its own output and a set source, and the CMFB node from a servo
-    source that holds the output common mode on vcmo. A short search in the control code moves
-    the set sources until the summing nodes sit on vcmi with the outputs at mid-swing or at a
-    swing edge, and moves the servo's hold level until it carries the CMFB node alone. With about
-    200 fF on each of these nodes the paths sit near 1 kHz, far below any crossover; a higher
+    open: each summing node from its own output and a servo source, and the CMFB node from a servo
+    source that holds the output common mode on vcmo. The summing-node servos hold the summing
+    nodes on vcmi and the output difference on the case's swing inside each operating point, so
+    only the CMFB servo's hold level is searched, until it carries the CMFB node alone. With about
+    200 fF on each of these nodes the paths sit below 100 kHz, far below any crossover; a higher
     value lets the gate leakage of the input pair and the load gates move the operating point by
     volts.
 
     The boosting loops are local to the OTA, so they are broken in stage A's amplify state only,
     at both swing edges, where each cascode has the least and the most headroom. Each case starts
-    its search from the levels that the case before it found.
+    from the hold level that the case before it found.
     """
     lines = deck.levels("stability: shared OTA loop gain by Middlebrook's method in both amplify states") + [NOTE]
     # nodes that only capacitors reach need a path for the operating point; stays ten times above the setters
-    lines += [".option rshunt=1e10"]
+    # the direct Newton solve never converges on this circuit, so the operating points go straight to gmin stepping
+    lines += [".option rshunt=1e10 noopiter"]
     lines += deck.supplies()
     lines += [
         ".param clock_level = 0",
@@ -242,8 +246,9 @@ def stability():
         f"vservo_gain servo_gain 0 dc {SERVO_GAIN:g}",
         "bcm_set cm_set 0 v = v(cm_hold) + v(servo_gain)*((v(outp) + v(outn))/2 - v(vcmo))",
         "rcm_set cm_set cmfb 1G",
-        "vsum_set_p sum_set_p 0 dc 0.25",
-        "vsum_set_n sum_set_n 0 dc 0.25",
+        "vswing swing 0 dc 0",
+        f"bsum_set_p sum_set_p 0 v = {SUM_SET_CM} - {SWING_SET_DM}/2",
+        f"bsum_set_n sum_set_n 0 v = {SUM_SET_CM} + {SWING_SET_DM}/2",
         "rsum_fp fbp xdut.sump 1G",
         "rsum_fn fbn xdut.sumn 1G",
         "rsum_ip xdut.sump sum_set_p 1G",
@@ -257,10 +262,6 @@ def stability():
         lines += [f"vlift_{gate} lift_{gate} {source} dc {{lift}}", f"rlift_{gate} lift_{gate} xdut.{gate} 1T"]
     lines += [
         ".control",
-        "set set_cm = 0.25",
-        "set set_dm = 0",
-        "set set_p = 0.25",
-        "set set_n = 0.25",
         f"set hold = {deck.VCM}",
     ]
     differential = [("vinj_p", "iinj_p", "fbp", "outp", 1), ("vinj_n", "iinj_n", "fbn", "outn", -1)]
@@ -271,25 +272,13 @@ def stability():
         for swing, where in SWING_LEVELS:
             case = f"{stage}, {where}"
             steps = SEARCH_STEPS if swing == 0 else SEARCH_STEPS - 1
-            lines += [f"* {case}", f"repeat {steps}"]
-            # each summing node sits near halfway between its output and its set source at DC
+            lines += [f"* {case}", f"alter vswing dc = {swing:g}", f"repeat {steps}"]
             lines += ["  " + line for line in [
-                "alter vsum_set_p dc = $set_p",
-                "alter vsum_set_n dc = $set_n",
                 "alter vcm_hold dc = $hold",
                 "op",
-                "let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2",
-                f"let set_cm_next = $set_cm - {DIVIDER:g}*(sum_cm - v(vcmi))",
-                f"let set_dm_next = $set_dm - ({swing:g} - v(outp) + v(outn))",
-                "let set_p_next = set_cm_next + set_dm_next/2",
-                "let set_n_next = set_cm_next - set_dm_next/2",
                 "let hold_next = v(cm_set)",
-                'set set_cm = "$&set_cm_next"',
-                'set set_dm = "$&set_dm_next"',
-                'set set_p = "$&set_p_next"',
-                'set set_n = "$&set_n_next"',
                 'set hold = "$&hold_next"',
-            ]] + ["end"]
+            ]] + ["end", "alter vcm_hold dc = $hold"]
             lines += [
                 "let cm_miss = abs((v(outp) + v(outn))/2 - v(vcmo))",
                 "let sum_miss_p = abs(v(xdut.sump) - v(vcmi))",
@@ -303,13 +292,14 @@ def stability():
             ]
             body = []
             # each ac run makes a new plot, so every figure is printed before the next break is driven
-            body += middlebrook_control("dm", differential, "dec 40 1 20g").rstrip().splitlines()
-            # the gain comes from the OTA's own input and output, because leakage moves the 1 Hz divider at hot corners
-            body += ["let ota_gain = db((v(outp) - v(outn))/(v(xdut.sump) - v(xdut.sumn)))",
-                     "meas ac dc_gain find ota_gain at=1"]
+            body += middlebrook_control("dm", differential, "dec 20 1 20g").rstrip().splitlines()
             body += [f'echo "note: {case}: loop gain $&dm_dc dB at 1 kHz, crossover $&dm_ugf Hz"',
-                     'echo "phase_margin_deg = $&dm_pm"', 'echo "dc_gain_db = $&dc_gain"']
-            body += middlebrook_control("cm", common).rstrip().splitlines()
+                     'echo "phase_margin_deg = $&dm_pm"']
+            # The gain comes from the OTA's own pins in the voltage-driven run, where nothing is
+            # injected at the outputs, because leakage moves the 1 Hz divider at hot corners.
+            body += ["setplot $dm_voltage_plot", "let ota_gain = db((v(outp) - v(outn))/(v(xdut.sump) - v(xdut.sumn)))",
+                     "meas ac dc_gain find ota_gain at=1", 'echo "dc_gain_db = $&dc_gain"']
+            body += middlebrook_control("cm", common, "dec 20 1k 20g").rstrip().splitlines()
             body += [f'echo "note: {case}: common-mode loop gain $&cm_dc dB, crossover $&cm_ugf Hz"',
                      'echo "cm_phase_margin_deg = $&cm_pm"']
             if level == 0 and swing != 0:

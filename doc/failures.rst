@@ -357,3 +357,49 @@ Trim range shrank with the input gm
    is now five times the first cut's, which gives steps of 0.19 mV at ss_cold, 0.25 mV at tt and
    0.31 mV at ff_hot, and the replica carries a copy of half the trim current, because the
    trim is now a visible part of the branch current.
+
+Trim steering with floating complements
+   The gain-boosted OTA lost the body of its local trim inverters, so the gates of the six
+   steering devices on the foldp side (trimb0 to trimb5) were held only by the simulator's
+   shunt, near vss. Those devices were then on at every code, and each set bit split its current
+   between both folds in place of steering it to foldp. The foldp side of each bit now has its gate
+   on vbs. A cleared bit pulls its foldn device gate to vss and takes the current, and a set bit
+   turns that device off and leaves the current to the vbs side. The six inverters (12 MOS) are
+   gone.
+
+Single PMOS bottom-plate switches on the vdda well
+   The bottom plates of the CMFB refresh capacitors switch between cmref and cmfb, both above
+   about 0.6 V. Single PMOS switches with their wells on vdda saw about 0.45 V of source to well
+   bias at ss_cold and were nearly off. In the gamma deck at ss_cold (mismatch sample 1) the
+   output common mode then fell to 273 mV under its final level 100 ns after the operating
+   point. Each of these PMOS now sits in its own well, tied to its cmref or cmfb side. The same
+   deck then came within 2 mV of its final level at 200 ns. The top-plate switches follow the
+   outputs from 0.4 to 0.8 V and keep both devices.
+
+Common mode still short of two cycles at ss_cold
+   From the operating point the output common mode dips 40 to 120 mV at every phase edge and
+   recovers over most of the phase, so at ss_cold its level at the end of a phase still moves by
+   a few millivolts from cycle to cycle. In the gamma deck cut to four cycles (trim code 32) the
+   common mode at the end of each phase came within 5 mV of its final level (the same phase in
+   the last cycle before the input steps) by 199 ns at tt, tt mismatch sample 1 and ff_hot
+   mismatch sample 1, but only by 299 ns at ss_cold and ss_cold mismatch sample 1, where the
+   errors at 249 ns were 8.8 mV and 5.3 mV. A 20 fF sense capacitor in place of 30 fF stopped
+   the same deck at ss_cold (sample 1) with 'timestep too small' 163 ns into the run and was put
+   back. The edge dips come from the bootstrap turn-off described above. This is open.
+
+Stability bench reading a broken loop at DC
+   The first summing-node servo of the stability bench took the output difference from the
+   return side of the loop breaks with the wrong sign. The DC feedback turned positive, the
+   outputs went to the rails at the swing edges (1.19 V apart) and the fits failed. The servo
+   now reads the forward side (fbp, fbn) with the sign that adds to the feedback of the 1 Gohm
+   paths, so the injection breaks it together with them.
+
+Operating points of the stability bench by gmin stepping only
+   The direct Newton solve of the stability bench did not converge within 1000 iterations at
+   tt, and dynamic gmin stepping then took about 730 iterations (about 5 s) for every operating
+   point, and every ac run solves its own. For 12 of the 48 points of one run both dynamic and
+   true gmin stepping failed and source stepping finished the point. The bench now skips the direct solve
+   (noopiter), holds the summing nodes and the output difference by servos inside each
+   operating point in place of a three-step search, and sweeps 20 points a decade. It still
+   takes about 8 minutes at tt with six other simulations on the machine, so the 3-minute target
+   is open.
