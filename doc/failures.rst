@@ -382,8 +382,8 @@ Common mode still short of two cycles at ss_cold
    a few millivolts from cycle to cycle. In the gamma deck cut to four cycles (trim code 32) the
    common mode at the end of each phase came within 5 mV of its final level (the same phase in
    the last cycle before the input steps) by 199 ns at tt, tt mismatch sample 1 and ff_hot
-   mismatch sample 1, but only by 299 ns at ss_cold and ss_cold mismatch sample 1, where the
-   errors at 249 ns were 8.8 mV and 5.3 mV. A 20 fF sense capacitor in place of 30 fF stopped
+   mismatch sample 1. It took 249 ns at ff_hot (5.8 mV off at 199 ns) and 299 ns at ss_cold and
+   ss_cold mismatch sample 1, where the errors at 249 ns were 8.8 mV and 5.3 mV. A 20 fF sense capacitor in place of 30 fF stopped
    the same deck at ss_cold (sample 1) with 'timestep too small' 163 ns into the run and was put
    back. The edge dips come from the bootstrap turn-off described above. This is open.
 
@@ -401,5 +401,13 @@ Operating points of the stability bench by gmin stepping only
    true gmin stepping failed and source stepping finished the point. The bench now skips the direct solve
    (noopiter), holds the summing nodes and the output difference by servos inside each
    operating point in place of a three-step search, and sweeps 20 points a decade. It still
-   takes about 8 minutes at tt with six other simulations on the machine, so the 3-minute target
-   is open.
+   took 6 to 8 minutes a corner with five other simulations on the machine, so the 3-minute
+   target is open.
+
+Residue at ss_cold with the merged OTA
+   With the gain-boosted OTA on the gate-boosted switches, the residue bench at ss_cold
+   (mismatch sample 1) ended its trim search at code 31 and read 0.666 %, almost all of it a
+   common error of -3.0 to -5.3 mV on every level, so the search stopped about 2 mV
+   input-referred short of the offset. The settling fit of the same run found no exponential
+   approach inside its window and gave no time constant. Both are open with the common-mode
+   start above.
