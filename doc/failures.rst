@@ -401,8 +401,8 @@ Operating points of the stability bench by gmin stepping only
    true gmin stepping failed and source stepping finished the point. The bench now skips the direct solve
    (noopiter), holds the summing nodes and the output difference by servos inside each
    operating point in place of a three-step search, and sweeps 20 points a decade. It still
-   took 6 to 8 minutes a corner with five other simulations on the machine, so the 3-minute
-   target is open.
+   took 6 to 8 minutes at tt and ss_cold with five other simulations on the machine, and at
+   ff_hot it had not finished after 22 minutes and was stopped, so the 3-minute target is open.
 
 Residue at ss_cold with the merged OTA
    With the gain-boosted OTA on the gate-boosted switches, the residue bench at ss_cold
