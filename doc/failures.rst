@@ -318,6 +318,129 @@ Floating top plates below vss at hot corners
    -0.18 V at ff_hot (-0.18 and -0.19 V before). Their leakage has not been measured again, and
    this stays open for the stage after the first.
 
+Booster offsets from unlike current sources
+   The first gain-boosting amplifiers used only one side of their input pair, with the sink,
+   the tail and the load each copied from a different mirror. Any ratio error between them had
+   to be taken up by the input pair, and the fold nodes sat 9 to 57 mV away from their
+   reference across tt, ss_cold, ss_hot and ff_hot_low, more than the 30 mV window that the
+   0.4 V swing edge leaves at 85 C. Each booster now folds both input drains and has a mirror
+   load, so the two input currents balance whatever the absolute currents are.
+
+PMOS booster common gate at the wrong density
+   The common-gate device of the PMOS-cascode booster was drawn at four times the density of
+   its bias diode, which lifted the booster's fold node above pref and put its current source
+   in triode. The booster could not pull the top node up, so it sat 140 mV under pref at tt and
+   the PMOS cascode lost saturation. The common gate is now a quarter of the diode's density, so
+   its fold node sits under pref.
+
+Fold and top references from triode devices
+   A diode over a triode device set the fold reference to 0.18 V at ss_cold and 0.28 V at
+   ss_hot, while the fold window at the 0.4 V edge is about 0.19 to 0.21 V at 85 C. Both
+   references are now a bias_gen current through rppd, which gives 0.19 to 0.22 V for the fold
+   and 0.13 to 0.14 V under vdda for the top nodes at the eight corners and crossings.
+
+Sinks starved against the tail
+   The branch current is the difference between the folding sink and half the tail, so a few
+   percent of ratio error in either becomes tens of percent in the branch. With the sink diode
+   fed straight from a PMOS copy of the tail's unit, a 2 um PMOS diode meant to drop that copy to
+   the tail's drain voltage left no branch current at all at ss_cold and 6.5 uA at ss_hot. The
+   drop diode is now 32 um wide. The branch still runs from 9 uA at ss_cold to 39 uA at ff_hot
+   (23 uA at tt), which is open.
+
+Slow common-mode settling behind large source gates
+   The long PMOS sources of the gain-boosted OTA (96 um each) first hung entirely on cmc, which
+   put about 1 pF of gate on the CMFB node against 100 fF of sense and 24 fF of refresh
+   capacitance. The residue bench's trim search at 99 ns then read a pair that had not settled,
+   and the first levels missed by up to 189 mV at ss_cold. Half of each source now hangs on cmref
+   from the replica and half on cmc. This was not enough. Only capacitors and gates reach cmfb,
+   so the operating point leaves it where the bench's shunt puts it (0.4 V at ss_cold against
+   0.64 V for balance), the outputs start at vdda and the sources sit in triode. The refresh
+   charge then moved cmfb by only about 45 mV a phase, and at
+   ss_cold (mismatch sample 1) the output common mode took about 900 ns to reach vcmo. The
+   one-cycle trim search picked code 0 and the residue read 2.96 %. Larger refresh capacitors
+   alone (60 fF against 30 fF of sense) still took 700 ns, because the start is spent in triode.
+   Each output now drives an NMOS follower into cmfb, which holds cmfb at most one threshold
+   below the higher output. The operating point then starts the loop in its linear range, and
+   the follower is off while the outputs swing (cmfb sits at 0.64 to 0.97 V, the outputs at
+   most at 0.8 V). With the larger refresh capacitors and 0.13 um followers the output common
+   mode was within 10 mV of vcmo 150 ns after the operating point at ss_cold (sample 1) and
+   200 ns after it at ff_hot. The 0.5 um followers (see below) start cmfb higher, 0.77 V at
+   ss_cold against 0.64 V for balance, so the outputs first fall to 237 mV under vcmo. The
+   common mode is then within 10 mV of vcmo after 150 ns at ff_hot, 250 ns at tt and 400 ns at
+   ss_cold (sample 1), and within 20 mV after 200 ns at every one of them. This is still short
+   of the residue bench's one-cycle trim search. At ss_cold the search reads the summing nodes
+   10 to 16 mV apart at 99 ns, ends at code 0 and the residue reads 1.67 % (sample 1), so the
+   residue is open.
+
+Operating point lost behind a short start follower
+   The first start followers into cmfb were 0.13 um long. At ss_cold (mismatch sample 1) with
+   trim code 40, gmin stepping and source stepping both failed in the residue bench's trim
+   search, the transient started without an operating point and ngspice stopped with 'timestep
+   too small'. The same deck solved without the followers, and with 0.5 um followers it solved
+   by dynamic gmin stepping alone. The followers are now 0.5 um long.
+
+Trim range shrank with the input gm
+   The input pair's gm roughly doubled while the trim kept the first cut's reference current,
+   so the full trim range fell to about 2.5 mV at ss_cold. The residue bench's search ended at
+   code 0 and the residue read 2.83 % and 1.08 % in mismatch samples 1 and 2. The trim reference
+   is now five times the first cut's, which gives steps of 0.19 mV at ss_cold, 0.25 mV at tt and
+   0.31 mV at ff_hot, and the replica carries a copy of half the trim current, because the
+   trim is now a visible part of the branch current.
+
+Trim steering with floating complements
+   The gain-boosted OTA lost the body of its local trim inverters, so the gates of the six
+   steering devices on the foldp side (trimb0 to trimb5) were held only by the simulator's
+   shunt, near vss. Those devices were then on at every code, and each set bit split its current
+   between both folds in place of steering it to foldp. The foldp side of each bit now has its gate
+   on vbs. A cleared bit pulls its foldn device gate to vss and takes the current, and a set bit
+   turns that device off and leaves the current to the vbs side. The six inverters (12 MOS) are
+   gone.
+
+Single PMOS bottom-plate switches on the vdda well
+   The bottom plates of the CMFB refresh capacitors switch between cmref and cmfb, both above
+   about 0.6 V. Single PMOS switches with their wells on vdda saw about 0.45 V of source to well
+   bias at ss_cold and were nearly off. In the gamma deck at ss_cold (mismatch sample 1) the
+   output common mode then fell to 273 mV under its final level 100 ns after the operating
+   point. Each of these PMOS now sits in its own well, tied to its cmref or cmfb side. The same
+   deck then came within 2 mV of its final level at 200 ns. The top-plate switches follow the
+   outputs from 0.4 to 0.8 V and keep both devices.
+
+Common mode still short of two cycles at ss_cold
+   From the operating point the output common mode dips 40 to 120 mV at every phase edge and
+   recovers over most of the phase, so at ss_cold its level at the end of a phase still moves by
+   a few millivolts from cycle to cycle. In the gamma deck cut to four cycles (trim code 32) the
+   common mode at the end of each phase came within 5 mV of its final level (the same phase in
+   the last cycle before the input steps) by 199 ns at tt, tt mismatch sample 1 and ff_hot
+   mismatch sample 1. It took 249 ns at ff_hot (5.8 mV off at 199 ns) and 299 ns at ss_cold and
+   ss_cold mismatch sample 1, where the errors at 249 ns were 8.8 mV and 5.3 mV. A 20 fF sense capacitor in place of 30 fF stopped
+   the same deck at ss_cold (sample 1) with 'timestep too small' 163 ns into the run and was put
+   back. The edge dips come from the bootstrap turn-off described above. This is open.
+
+Stability bench reading a broken loop at DC
+   The first summing-node servo of the stability bench took the output difference from the
+   return side of the loop breaks with the wrong sign. The DC feedback turned positive, the
+   outputs went to the rails at the swing edges (1.19 V apart) and the fits failed. The servo
+   now reads the forward side (fbp, fbn) with the sign that adds to the feedback of the 1 Gohm
+   paths, so the injection breaks it together with them.
+
+Operating points of the stability bench by gmin stepping only
+   The direct Newton solve of the stability bench did not converge within 1000 iterations at
+   tt, and dynamic gmin stepping then took about 730 iterations (about 5 s) for every operating
+   point, and every ac run solves its own. For 12 of the 48 points of one run both dynamic and
+   true gmin stepping failed and source stepping finished the point. The bench now skips the direct solve
+   (noopiter), holds the summing nodes and the output difference by servos inside each
+   operating point in place of a three-step search, and sweeps 20 points a decade. It still
+   took 6 to 8 minutes at tt and ss_cold with five other simulations on the machine, and at
+   ff_hot it had not finished after 22 minutes and was stopped, so the 3-minute target is open.
+
+Residue at ss_cold with the merged OTA
+   With the gain-boosted OTA on the gate-boosted switches, the residue bench at ss_cold
+   (mismatch sample 1) ended its trim search at code 31 and read 0.666 %, almost all of it a
+   common error of -3.0 to -5.3 mV on every level, so the search stopped about 2 mV
+   input-referred short of the offset. The settling fit of the same run found no exponential
+   approach inside its window and gave no time constant. Both are open with the common-mode
+   start above.
+
 Bottom plate dragged down by the top plate
    With the bottom-plate pull-down held off until the gate was down, the bottom plate still fell
    with the gate. While the gate falls, the transfer device stays on and its gate node is held
