@@ -180,8 +180,7 @@ SERVO_GAIN = 30
 SUM_SET_CM = "(2*v(vcmi) - v(vcmo) - 100*((v(xdut.sump) + v(xdut.sumn))/2 - v(vcmi)))"
 SWING_SET_DM = "(v(swing) + 10*(v(swing) - v(fbp) + v(fbn)))"
 # gate_boost instances that are on in each amplify state: (gate, source, state)
-LIFTED_GATES = [("sample_gate_p", "outp", 0), ("sample_gate_n", "outn", 0),
-                ("zero_gate_a", "vcmo", 0), ("zero_gate_b", "vcmo", 1)]
+LIFTED_GATES = [("sample_gate_p", "outp", 0), ("sample_gate_n", "outn", 0)]
 LIFT = 0.8
 
 
