@@ -3,7 +3,7 @@
 FirstPairShare is an 8-bit, 10 MS/s pipelined ADC on IHP SG13G2, built from 1.2 V sg13_lv
 devices for the baseband of a low-power radio receiver. Six 1.5-bit stages and a 2-bit flash
 convert a 0.8 V peak-to-peak differential input. Consecutive stages are grouped in three
-identical pairs, and each pair shares one folded-cascode OTA. The OTA input carries a parasitic
+identical pairs, and each pair shares one gain-boosted folded-cascode OTA. The OTA input carries a parasitic
 Cp that would otherwise carry each residue into the next amplify phase, a memory error of about
 gamma = 2 (Cp/Cf)/A. A short reset phase (rst) between the two stages of a pair shorts the OTA
 inputs together and to vcmi and shorts the OTA outputs together, so every amplify phase starts
@@ -102,26 +102,32 @@ capacitors. The amplify phase starts about 0.56 ns after rst ends at tt.
 
 Every switch that carries 0.4 to 0.8 V is an NMOS device whose gate is lifted about 0.8 vdda
 above its source node by its own bootstrap (spice/gate_boost.spice). No gate rail above vdda is
-shared. The stage-1 input switch has its own boosted circuit (spice/boost_switch.spice).
+shared. The stage-1 input switch has its own boosted circuit (spice/boost_switch.spice), which
+drives the two halves of Cs and Cf from one capacitor. In both, the bottom plate of the bootstrap
+capacitor is pulled down only after the switch gate has fallen below its source, because the lift
+device ties the source node to that plate while the gate is high.
 
 | Switch | Devices | Bootstrap source node | Phase |
 |---|---|---|---|
 | output short | two 6 um devices in series | their middle node | rst |
-| stage-B sampling of Cs, stage-A flip-around | one 4 um device each, per side | outp, outn | p2 |
-| DAC zero of stage A, of stage B | one 3 um device per side | vcmo | daz, dbz |
+| stage-B sampling of the two Cs halves, stage-A flip-around | two 2 um devices and one 4 um device per side | outp, outn | p2 |
 
-Stage B's feedback capacitors are wired to fbp and fbn, because their bottom plates sit on the
-outputs both while the stage samples (p2) and while it amplifies (amp1), and the sample is taken
-when p2e opens the top plates. Stage A's flip-around switches close with p2 at the start of rst,
-while its top plates float, so they share the sampling bootstrap on each output. The gate rises
-to about 0.8 vdda before the bootstrap rides up with its source, so the voltage left across a
-switch when it closes is reduced before the gate is lifted.
+Each stage's Cs is split in two halves. A +1 or -1 decision takes both halves of a side to refp
+or refn, and a zero decision takes one half of each side to refp and the other to refn, so the
+zero needs no switch to a mid-rail level. The decisions reach pair_core already gated by the
+amplify phase. Stage B's feedback capacitors are wired to fbp and fbn, because their bottom
+plates sit on the outputs both while the stage samples (p2) and while it amplifies (amp1), and
+the sample is taken when p2e opens the top plates. Stage A's flip-around switches close with p2
+at the start of rst, while its top plates float, so they share the sampling bootstrap on each
+output.
 
-vcmi comes from bias_gen through about 50 kohm and is held by a 59 pF cap_cmim reservoir there
-(eight 70 um devices, about 39,200 um2), because each rst draws charge from it into the summing
-nodes and the top plates. It moves by about 0.7 mV at rst at tt once settled (gamma deck run by
-hand on the schematic), against 11 mV with the first cut's 2 pF. It costs no power, but gives
-vcmi a time constant of about 3 us after power-up.
+The OTA is a folded cascode with one cascode at each rail, each cascode held by a folded
+gain-boosting amplifier whose reference comes from a replica of the cascode bias, and a
+switched-capacitor CMFB whose bottom-plate switches are single PMOS devices in their own wells.
+
+vcmi comes from an NMOS source follower in bias_gen (seven units over a one-unit diode replica
+on a 50 kohm reference, about 49 uA into a 5 kohm load), and a 59 pF cap_cmim reservoir there
+holds the charge that each rst draws into the summing nodes and the top plates.
 
 The phases are decoded from the taps of an RC delay line (four rppd and cap_cmim sections, each
 followed by two inverters) and driven by inverter chains. The intervals below come from the
