@@ -33,8 +33,11 @@ SETUP, HOLD = 0.3e-9, 0.2e-9
 # gave the same decisions as trtol 2 with 15 % fewer Newton iterations.
 OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=4 vntol=1e-5 abstol=1e-10 method=gear"
 MAX_STEP = 2e-9
-# the first rising clk edge is 2 ns in; the grid covers every switching instant up to the amplify start at ss_cold
+# The first rising clk edge is 2 ns in. The grid ends about 2.9 ns after the amplify phases start
+# (6.9 ns at tt, 9.7 ns at ss_cold and 5.4 ns at ff_hot), which covers the DAC switching. Any other
+# corner keeps the ss_cold window.
 GRID = dict(delay=2e-9, start=0.3e-9, stop=12.5e-9, spacing=0.25e-9)
+GRID_STOP = {"tt": 9.75e-9, "ff_hot": 8.25e-9}
 # The nominal circuit is exactly symmetric, so the flash's zero comparator sees no difference at all
 # while the input sits at zero. A 0.2 mV differential offset on the input source keeps it from
 # balancing once the input has reached pair 3; the ideal codes are taken from the input as sampled.
@@ -53,7 +56,8 @@ def fixture(title, amplitude, phase, codes=None):
     for ota in (1, 2, 3):
         lines += deck.trim_sources(ota, f"trim{ota}", 32 if codes is None else codes[ota])
     lines += deck.adc_instance()
-    lines += deck.breakpoint_grid(**GRID)
+    grid = dict(GRID, stop=GRID_STOP.get(os.environ.get("SIGNOFF_CORNER"), GRID["stop"]))
+    lines += deck.breakpoint_grid(**grid)
     return lines
 
 

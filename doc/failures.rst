@@ -288,3 +288,10 @@ Floating top plates below vss at hot corners
    (stage 1) to -0.18 V (the next pair) at ff_hot, and the off switches to vcmi leak enough to
    move the stage output by 0.3 to 2.1 mV, depending on the signal. Nothing leaks at ss_cold,
    where the residue row is measured. Open.
+
+Flash outputs without buffers broke the pair fixture
+   A version that took f2, f1 and f0 straight from the comparator latches, without their buf_1
+   cells, saved 12 MOS. The pair fixture (benches/pair_front.spice) stands in for the next
+   stage's DAC controls with buf_1 cells, and the cells netlist that signoff writes holds only
+   the standard cells that a block uses. With no buf_1 left in any block, the gamma deck stopped
+   while parsing with 'unknown subckt'. The flash keeps its output buffers.

@@ -1,4 +1,4 @@
-* strongarm comparator with four inputs and a nor sr latch
+* strongarm comparator with four inputs and a nand sr latch
 
 .subckt strongarm inp inn refp refn clk outp outn vddd vss
 
@@ -29,12 +29,10 @@ xpredreset dreset clk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 cw_setb setb vss 2f
 cw_resetb resetb vss 2f
 
-* buffers keep the latch nodes loaded alike in either output state
-xbufset set setb vddd vss sg13g2_inv_1
-xbufreset reset resetb vddd vss sg13g2_inv_1
-
 * sr latch holds the decision through the reset phase
-xnorp outp reset outn vddd vss sg13g2_nor2_1
-xnorn outn set outp vddd vss sg13g2_nor2_1
+* setb and resetb go straight to input B, the bottom device of each nand. It is on with its drain
+* near vss in either held state, so the latch nodes are loaded alike whatever the last decision was.
+xnandp outp outn setb vddd vss sg13g2_nand2_1
+xnandn outn outp resetb vddd vss sg13g2_nand2_1
 
 .ends
