@@ -484,3 +484,10 @@ Wider protection device lowered the boost
    and a 2 um half of stage B's sampling switch read 1.76 kohm at 0.8 V at ss_cold. gate_boost
    keeps the 2 um protection device over a 0.5 um discharge device, which read 1.46 kohm there.
    boost_switch, with ten times its gate load on the capacitor, keeps 4 um over 1 um.
+
+Flash outputs without buffers broke the pair fixture
+   A version that took f2, f1 and f0 straight from the comparator latches, without their buf_1
+   cells, saved 12 MOS. The pair fixture (benches/pair_front.spice) stands in for the next
+   stage's DAC controls with buf_1 cells, and the cells netlist that signoff writes holds only
+   the standard cells that a block uses. With no buf_1 left in any block, the gamma deck stopped
+   while parsing with 'unknown subckt'. The flash keeps its output buffers.
