@@ -339,47 +339,52 @@ were found sound.
        output common mode falls 100 to 290 mV and the difference shrinks by 13 to 46 %, about
        0.45 ns after the comparators that read it are clocked (ff_hot).
      - serious
-     - Open. The gate must fall below its source before the bottom plate is released.
+     - Partly fixed. The pull-down now waits for the gate to fall below its source, which halves
+       the fall at the p1 edge but leaves the p2 edge (gate_boost) at 130 to 150 mV, and 50 to
+       65 mV of each fall comes at the p1e or p2e edge itself.
      - bootstrap_turn_off on the pending list
    * - 2
      - Because of 1, a comparator's input is held only until p1 or p2 falls (0.48 ns at ff_hot,
        0.96 ns at ss_cold), not until rst as the phase budget assumes. Stage 3 still decided
        right at 40 mV overdrive; 10 mV was not run.
      - serious
-     - Open. Fix 1, or measure the hold to the first edge that moves the output.
+     - Open. The difference now moves 8 to 25 % before rst, at most at ff_hot.
      - comparator_hold on the pending list
    * - 3
      - The DAC-zero bootstrap is started by the amplify phase, so at ss_cold the Cs bottom plates
        reach vcmo 1.4 ns into amplify and a zero decision loses about 1 ns of the 41.2 ns net
        amplify time.
      - serious
-     - Open. Take the zero from the reference switches (half of Cs to refp, half to refn), or
-       start the bootstrap from the decision during rst.
-     - dac_zero_late on the pending list; residue row
+     - Fixed. Cs is split in halves and the zero takes one half of each side to refp and the
+       other to refn, so a zero settles on the same path as a +1 or -1 decision, within 1 mV
+       2.9 to 4.8 ns into amplify at ss_cold.
+     - residue row; converter bench
    * - 4
      - With the output common mode pulled down by 1, top plates holding a sample reach -0.08 V
        (pair 1) to -0.18 V (pair 2) at ff_hot, and the off switches to vcmi leak 0.3 to 2.1 mV
        at the stage output, depending on the signal. Nothing leaks at ss_cold, where the residue
        row runs.
      - minor
-     - Open. Fix 1.
+     - Partly fixed by 1. Pair 1's top plates stay above -0.07 V; the next pair's still reach
+       -0.18 V at ff_hot.
      - top_plate_leakage on the pending list
    * - 5
      - vcmi drops 1.4 to 1.5 mV at every falling-edge rst at ff_hot with two pair cores on it,
        about 2 mV with the adc's three.
      - minor
-     - Open. Fix 1, or a low-impedance vcmi as in 6.
+     - Fixed in the pair fixture. vcmi comes from a source follower and moves at most 0.71 mV;
+       not measured with the converter's three pair cores.
      - vcmi_charge on the pending list
    * - 6
      - 50 kohm and 59 pF give vcmi a 2.9 us time constant: 90 % at 6.8 us and within 1 mV at
        16 us after power-up, while the start-up row times only the bias currents.
      - serious
-     - Open. A divider of a few kohm or a follower for vcmi, and vcmi within 1 mV in the start-up
-       time.
+     - Partly fixed. With the follower, vcmi is within 1 mV 1.26 us after power-up at tt, inside
+       the 2 us of the start-up row but after the bias currents; ss_cold and ff_hot not run.
      - vcmi_startup on the pending list
    * - 7
      - The flash's dummy stage load uses transmission gates, so OTA 3 sees neither the lifted
        bottom plates nor the discharge of 1, and pair_front does not represent pair 3.
      - minor
-     - Open. Give the dummy the same input switch as a stage A.
-     - flash_dummy on the pending list
+     - Fixed. The dummy uses two boost_switch instances and the split capacitors of a stage A.
+     - converter bench
