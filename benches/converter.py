@@ -43,6 +43,8 @@ GRID_STOP = {"tt": 9.75e-9, "ff_hot": 8.25e-9}
 # while the input sits at zero. A 0.2 mV differential offset on the input source keeps it from
 # balancing once the input has reached pair 3; the ideal codes are taken from the input as sampled.
 OFFSET = 0.2e-3
+# the flash's input switch sees pair 3's outputs, which saturate with an overranged input
+STRESSED_CELLS = ["pair_core", "flash", "bias_gen"]
 SAVED = ["v(clk)", "v(vinp)", "v(vinn)", "v(xadc.p1e)"] + [f"v({name})" for name in deck.DECISIONS]
 
 
@@ -74,10 +76,10 @@ def trim_deck():
 
 
 def stressed_devices():
-    """Every MOS device of the three pair cores, flattened as ngspice names them, and the nodes they touch."""
+    """Every MOS device of the pair cores, the flash and bias_gen, flattened as ngspice names them, and the nodes they touch."""
     text = "\n".join([netlist_text(deck.environment("SIGNOFF_NETLIST")), netlist_text(deck.ROOT / "spice" / "pair.spice"),
                       netlist_text(deck.ROOT / "spice" / "adc.spice")] + deck.adc_instance())
-    devices = mos_devices(text, cells=["pair_core"])
+    devices = mos_devices(text, cells=STRESSED_CELLS)
     nodes = sorted({node for _, *terminals in devices for node in terminals if node != "0"})
     return devices, [f"v({node})" for node in nodes]
 
@@ -190,7 +192,7 @@ def main():
     worst = int(np.argmax(np.abs(measured - ideal)))
     print(f"note: worst code error at sample {worst}: code {measured[worst]}, ideal {ideal[worst]}, input {voltage[worst] * 1e3:.2f} mV")
     index, value, device, pair, moment = max(stresses, key=lambda item: item[1])
-    print(f"note: {len(devices)} pair-core devices; worst |V{pair}| on {device} in segment {index} at {moment * 1e9:.2f} ns")
+    print(f"note: {len(devices)} devices of {', '.join(STRESSED_CELLS)}; worst |V{pair}| on {device} in segment {index} at {moment * 1e9:.2f} ns")
     print(f"code_error_lsb = {error}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"max_terminal_v = {value:.4f}")

@@ -28,8 +28,9 @@ PSRR_LEVEL, PSRR_SAMPLES = 0.05, 20
 PAIR_NODES = ["v(vinp)", "v(vinn)", "v(xadc.p1e)", "v(xadc.p2e)", "v(xadc.o1p)", "v(xadc.o1n)",
               "v(d1h)", "v(d1l)", "v(d2h)", "v(d2l)"]
 
-# step control of the fixture, checked against a run with every tolerance ten times tighter
-OPTIONS = ".option klu rshunt=1e10 reltol=1e-3 trtol=7 vntol=1e-5 abstol=1e-10 method=gear"
+# step control of the fixture, checked against a run with every tolerance ten times tighter;
+# the default sparse solver, because KLU found no operating point of the fixture at ss_cold
+OPTIONS = ".option rshunt=1e10 reltol=1e-3 trtol=7 vntol=1e-5 abstol=1e-10 method=gear"
 MAX_STEP = "2n"
 GRID_START, GRID_STOP = 0.3e-9, 12.5e-9
 

@@ -388,3 +388,60 @@ were found sound.
      - minor
      - Fixed. The dummy uses two boost_switch instances and the split capacitors of a stage A.
      - converter bench
+
+Review of the split-Cs DAC zero, the bootstrap turn-off and the vcmi follower
+------------------------------------------------------------------------------
+
+The DAC zero from the reference switches (each Cs in two halves, one to refp and one to refn on
+a zero), the turn-off order of both bootstraps, the vcmi source follower and the flash's dummy
+load on boost_switch were reviewed by reading the netlists of the merged design and by three
+whole-converter runs of copies at nominal devices (ff_hot with a DC input of 0.13 V for 8 cycles,
+ss_cold with the same input for 4 cycles, ff_hot with 1.2 times full scale for 4 cycles; trim
+code 32, the converter bench's options and grid, 0.5 ns maximum step). The DAC decode (no half
+ever on both references, every switch off while its amplify phase is low), its timing against
+the next sampling edge, the reference charge, the capacitor ratios of the split halves (a zero
+offset of 0.35 mV at one sigma against the 3.2 mV of the residue row), the hold order of the
+pull-downs (on within about 1 ns, far ahead of the next turn-on), the matched time constants of
+the three-plate sampling switch and the follower's damping were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 1.2 times full scale, pair 3's outputs saturate (1.313 V and -0.009 V at ff_hot) and
+       the flash's boost_switch puts 1.497 V across its protection device at the p1 turn-off,
+       and 1.35 to 1.43 V across five more of its devices. The stress bench runs pair 1 alone
+       and both stress walks read only pair_core, so no bench saw it.
+     - serious
+     - Open. The converter bench's walk now covers the flash and bias_gen; a whole-adc run with
+       an overranged input is still to be built.
+     - terminal_voltage_converter (sine at 0.95 of full scale only); converter_overrange_stress
+       on the pending list
+   * - 2
+     - At the p1 fall the top plate of boost_switch follows the falling gate and drags the
+       floating bottom plate to -0.16 V (ff_hot) and -0.28 V (ss_cold) before the hold node
+       has risen, so the sampled output loses 60 mV and the difference 10 % within 1.5 ns of
+       the clock edge; the stage-B gate_boost does the same on o2.
+     - serious
+     - Open. Keep the top plate from following the gate in the first 0.1 to 0.2 ns of turn-off,
+       or cut the lift path first.
+     - bootstrap_turn_off on the pending list
+   * - 3
+     - vcmi moves 0.99 to 1.35 mV at rst in the whole converter at ff_hot (three pair cores and
+       the flash dummy), against 1 mV, and 2.9 to 4.0 mV with the overranged input.
+     - minor
+     - Open. A larger reservoir or less common-mode fall at the source (finding 2).
+     - vcmi_charge on the pending list
+   * - 4
+     - Stage 3 decided zero at 13 mV above the +Vref/4 threshold at ss_cold (nominal devices),
+       while its input common mode fell 20 mV and its difference 7.7 mV in the 0.3 ns after the
+       comparator clock. The redundancy absorbed it.
+     - minor
+     - Open. Hold the comparator inputs' common mode until the decision (finding 2).
+     - comparator_hold on the pending list

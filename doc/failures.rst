@@ -491,3 +491,11 @@ Flash outputs without buffers broke the pair fixture
    stage's DAC controls with buf_1 cells, and the cells netlist that signoff writes holds only
    the standard cells that a block uses. With no buf_1 left in any block, the gamma deck stopped
    while parsing with 'unknown subckt'. The flash keeps its output buffers.
+
+No operating point of the pair fixture at ss_cold with KLU
+   With the gain-boosted OTA, the split-Cs DAC and the vcmi follower together, the gamma decks
+   at ss_cold stopped before their first time point: gmin stepping and source stepping both
+   failed to find the operating point of the pair fixture with KLU. The whole converter at the
+   same corner, and each change alone in the fixture, had solved. The same deck with ngspice's
+   default sparse solver and otherwise the same options solves at once, so the pair decks now
+   leave KLU out, as the stability deck already did.
