@@ -53,20 +53,23 @@ gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI r
 
 ## Simulation cost
 
-Cost is set by time points, and time points by the switching instants after each clock edge. The
-whole converter (1361 MOS with the gate-boosted switches) takes about 2980 Newton iterations a
-clock cycle with the converter bench's settings (reltol 1e-3, trtol 4, a 2 ns maximum step and a
-breakpoint every 0.25 ns from 0.3 to 12.5 ns after each clock edge), in 6-cycle runs at tt with
-mismatch and at ss_cold, against about 2720 with the first cut's transmission gates. A Newton
-iteration of the whole converter costs about 12.5 ms on a nearly idle core of this machine, so a
-cycle costs about 37 s there, against the 15 s of the cost target. The pair fixture takes about
-2580 iterations a cycle at tt with the pair decks' settings (trtol 7), about 25 s a cycle. The
-settings cut the fixture's iterations by 44 % and the converter's by about 18 %. Two circuit
-changes cut the converter's iterations further (a phase generator with one gate from tap to line,
-13 %, and comparators without their own SR latch, 2 %), but both made the benches stop with
-'timestep too small' and were put back (doc/failures.rst). trtol 7 in the converter gave the same
-decisions as trtol 4 over 12 cycles at tt with 12 % fewer iterations, but stopped a ff_hot
-segment in its eighth cycle, so the converter keeps trtol 4. The cost stays on the pending list.
+Cost is set by time points, and time points by the switching instants after each clock edge. Of
+the time, 90 % is device evaluation in the kit's compiled PSP model, so it goes with the number
+of MOS devices times the Newton iterations. The whole converter (1330 MOS) takes 2835 Newton
+iterations a clock cycle at tt, 3075 at ss_cold and 2713 at ff_hot in 4-cycle runs of its
+segment deck on the committed design (nominal devices), with the converter bench's settings:
+reltol 1e-3, trtol 4, a 2 ns maximum step and a breakpoint every 0.25 ns from 0.3 ns to the end
+of phase_gen's switching after each clock edge (9.75 ns at tt, 8.25 ns at ff_hot, 12.5 ns at
+ss_cold and elsewhere). The same runs took 46, 51 and 45 s a cycle with seven other simulations
+on the 8 cores; a 4-cycle run on an idle core of the previous design took 40 s a cycle (3007
+iterations, 1361 MOS), against the 15 s of the cost target. The comparators' SR latches (two
+NAND gates driven by the StrongARM's own set and reset nodes) and the sub-ADC's DAC-control
+logic (62 MOS a sub-ADC, from 82) and the shorter grid at tt and ff_hot took 16 % off iterations
+times devices at tt, 19 % at ff_hot and 10 % at ss_cold; the gain-boosted OTA and the bootstrap
+changes then added about as many devices back. The pair fixture takes about 2580 iterations a
+cycle at tt with the pair decks' settings (trtol 7, the default sparse solver), about 25 s a
+cycle. Earlier attempts that stopped with 'timestep too small' and were put back, and trtol 7 in
+the converter, are in doc/failures.rst. The cost stays on the pending list.
 
 A run's time below is its wall time inside the clean-clone CI run at commit a291955, where
 signoff runs eight at a time and each converter run adds a second ngspice process for its second
