@@ -168,44 +168,20 @@ def stress():
 PHASES = "p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb"
 
 
-BOOSTERS = [("bnp", "gnp", "outp NMOS cascode"), ("bnn", "gnn", "outn NMOS cascode"),
-            ("bpp", "gpp", "outp PMOS cascode"), ("bpn", "gpn", "outn PMOS cascode")]
-SWING_LEVELS = [(0.0, "mid-swing"), (0.4, "outp at 0.8 V"), (-0.4, "outp at 0.4 V")]
-SETTLE_LIMIT = 5e-3
-SEARCH_STEPS = 2
-SERVO_GAIN = 30
-# At DC each summing node sits near halfway between its output and its set source, so the set
-# level starts from 2 vcmi - vcmo, and leakage and the divider's own error are taken up by the
-# servo gain. The output difference follows the negated set difference. Its servo reads the
-# forward side of the loop breaks, so the injection breaks it together with the 1 Gohm paths.
-SUM_SET_CM = "(2*v(vcmi) - v(vcmo) - 100*((v(xdut.sump) + v(xdut.sumn))/2 - v(vcmi)))"
-SWING_SET_DM = "(v(swing) + 10*(v(swing) - v(fbp) + v(fbn)))"
-# gate_boost instances that are on in each amplify state: (gate, source, state)
-LIFTED_GATES = [("sample_gate_p", "outp", 0), ("sample_gate_n", "outn", 0)]
-LIFT = 0.8
-
-
 def stability():
     """Loop gain of the shared OTA in each stage's amplify state, phases held by phase_gen.
 
     The pair is loaded by its own sub-ADCs and by the flash, whose dummy network is the lightest
     load that any pair sees. Bench-only 1 Gohm paths set the DC levels that capacitors leave
-    open: each summing node from its own output and a servo source, and the CMFB node from a servo
-    source that holds the output common mode on vcmo. The summing-node servos hold the summing
-    nodes on vcmi and the output difference on the case's swing inside each operating point, so
-    only the CMFB servo's hold level is searched, until it carries the CMFB node alone. With about
-    200 fF on each of these nodes the paths sit below 100 kHz, far below any crossover; a higher
-    value lets the gate leakage of the input pair and the load gates move the operating point by
-    volts.
-
-    The boosting loops are local to the OTA, so they are broken in stage A's amplify state only,
-    at both swing edges, where each cascode has the least and the most headroom. Each case starts
-    from the hold level that the case before it found.
+    open: each summing node from its own output and vcmi, and the CMFB node from a servo source
+    that holds the output common mode on vcmo in a first operating point. The servo's level is
+    then frozen, so the ac runs see a constant source behind 1 Gohm. With about 200 fF on each
+    of these nodes the paths sit near 1 kHz, far below any crossover; a higher value lets the
+    gate leakage of the input pair and the load gates move the operating point by volts.
     """
     lines = deck.levels("stability: shared OTA loop gain by Middlebrook's method in both amplify states") + [NOTE]
     # nodes that only capacitors reach need a path for the operating point; stays ten times above the setters
-    # the direct Newton solve never converges on this circuit, so the operating points go straight to gmin stepping
-    lines += [".option rshunt=1e10 noopiter"]
+    lines += [".option rshunt=1e10"]
     lines += deck.supplies()
     lines += [
         ".param clock_level = 0",
@@ -222,8 +198,6 @@ def stability():
     ]
     lines += deck.trim_sources(1, "trim1")
     trims = " ".join(f"t1_{bit}" for bit in range(5, -1, -1))
-    ports = " ".join([BOOSTERS[0][0], BOOSTERS[1][0], BOOSTERS[0][1], BOOSTERS[1][1],
-                      BOOSTERS[2][0], BOOSTERS[3][0], BOOSTERS[2][1], BOOSTERS[3][1]])
     lines += [
         "* the amplifying stage selects the zero DAC level; the sampling stage's DAC stays open",
         "vdaz daz 0 {(1-clock_level)*vddd}",
@@ -232,7 +206,7 @@ def stability():
         "vdam dam 0 0",
         "vdbp dbp 0 0",
         "vdbm dbm 0 0",
-        f"xdut vinp vinn outp outn fbp fbn cmfb cmc {ports} refp refn vcmi vcmo ibias1 dap dam daz dbp dbm dbz {trims}",
+        f"xdut vinp vinn outp outn fbp fbn cmfb cmc refp refn vcmi vcmo ibias1 dap dam daz dbp dbm dbz {trims}",
         f"+ {PHASES} vdda vddd 0 pair_core",
         "xsuba vinp vinn tp8 tn8 tn8 tp8 ca amp2 sa_p sa_m sa_z sa_h sa_l vddd 0 subadc",
         "xsubb outp outn tp8 tn8 tn8 tp8 cb amp1 sb_p sb_m sb_z sb_h sb_l vddd 0 subadc",
@@ -244,80 +218,48 @@ def stability():
         "iinj_n 0 outn dc 0 ac 0",
         "vinj_cm cmc cmfb dc 0 ac 0",
         "iinj_cm 0 cmfb dc 0 ac 0",
-    ]
-    for output, gate, _ in BOOSTERS:
-        lines += [f"vinj_{output} {gate} {output} dc 0 ac 0", f"iinj_{output} 0 {output} dc 0 ac 0"]
-    lines += [
         "* bench-only DC paths, open at every frequency of interest",
-        # The servo stays on in the ac runs at a low gain. The output common mode moves by about
-        # 80 dB more than the CMFB node, so a servo frozen at a printed level misses by volts.
-        f"vcm_hold cm_hold 0 dc {deck.VCM}",
-        f"vservo_gain servo_gain 0 dc {SERVO_GAIN:g}",
-        "bcm_set cm_set 0 v = v(cm_hold) + v(servo_gain)*((v(outp) + v(outn))/2 - v(vcmo))",
+        ".param servo_gain = 1000",
+        ".param cm_hold = 0.6",
+        "bcm_set cm_set 0 v = {cm_hold} + {servo_gain}*((v(outp) + v(outn))/2 - v(vcmo))",
         "rcm_set cm_set cmfb 1G",
-        "vswing swing 0 dc 0",
-        f"bsum_set_p sum_set_p 0 v = {SUM_SET_CM} - {SWING_SET_DM}/2",
-        f"bsum_set_n sum_set_n 0 v = {SUM_SET_CM} + {SWING_SET_DM}/2",
         "rsum_fp fbp xdut.sump 1G",
         "rsum_fn fbn xdut.sumn 1G",
-        "rsum_ip xdut.sump sum_set_p 1G",
-        "rsum_in xdut.sumn sum_set_n 1G",
-        # The operating point leaves every bootstrap capacitor uncharged and its gate near 1 V. Each
-        # gate that is on in a state is held above its source by the lift that the capacitor gives
-        # in the running circuit (about four times its gate load, so 0.8 vdd), and let go otherwise.
-        f".param lift = {{{LIFT:g}*vdd}}",
-    ]
-    for gate, source, _ in LIFTED_GATES:
-        lines += [f"vlift_{gate} lift_{gate} {source} dc {{lift}}", f"rlift_{gate} lift_{gate} xdut.{gate} 1T"]
-    lines += [
+        "rsum_ip xdut.sump vcmi 1G",
+        "rsum_in xdut.sumn vcmi 1G",
         ".control",
-        f"set hold = {deck.VCM}",
     ]
     differential = [("vinj_p", "iinj_p", "fbp", "outp", 1), ("vinj_n", "iinj_n", "fbn", "outn", -1)]
     common = [("vinj_cm", "iinj_cm", "cmc", "cmfb", 1)]
     for level, stage in ((0, "stage A"), (1, "stage B")):
-        lines += [f"* {stage} amplifies", f"alterparam clock_level = {level}", "reset"]
-        lines += [f"alter rlift_{gate} = {1 if state == level else 1e12:g}" for gate, _, state in LIFTED_GATES]
-        for swing, where in SWING_LEVELS:
-            case = f"{stage}, {where}"
-            steps = SEARCH_STEPS if swing == 0 else SEARCH_STEPS - 1
-            lines += [f"* {case}", f"alter vswing dc = {swing:g}", f"repeat {steps}"]
-            lines += ["  " + line for line in [
-                "alter vcm_hold dc = $hold",
-                "op",
-                "let hold_next = v(cm_set)",
-                'set hold = "$&hold_next"',
-            ]] + ["end", "alter vcm_hold dc = $hold"]
-            lines += [
-                "let cm_miss = abs((v(outp) + v(outn))/2 - v(vcmo))",
-                "let sum_miss_p = abs(v(xdut.sump) - v(vcmi))",
-                "let sum_miss_n = abs(v(xdut.sumn) - v(vcmi))",
-                "let swing_found = v(outp) - v(outn)",
-                f'echo "note: {case}: output difference $&swing_found V, common mode off vcmo by $&cm_miss V, '
-                'summing nodes off vcmi by $&sum_miss_p and $&sum_miss_n V"',
-                f"if cm_miss > {SETTLE_LIMIT:g} or sum_miss_p > {SETTLE_LIMIT:g} or sum_miss_n > {SETTLE_LIMIT:g}",
-                f'  echo "note: {case}: operating point not fitted within 5 mV, no figures"',
-                "else",
-            ]
-            body = []
-            # each ac run makes a new plot, so every figure is printed before the next break is driven
-            body += middlebrook_control("dm", differential, "dec 20 1 20g").rstrip().splitlines()
-            body += [f'echo "note: {case}: loop gain $&dm_dc dB at 1 kHz, crossover $&dm_ugf Hz"',
-                     'echo "phase_margin_deg = $&dm_pm"']
-            # The gain comes from the OTA's own pins in the voltage-driven run, where nothing is
-            # injected at the outputs, because leakage moves the 1 Hz divider at hot corners.
-            body += ["setplot $dm_voltage_plot", "let ota_gain = db((v(outp) - v(outn))/(v(xdut.sump) - v(xdut.sumn)))",
-                     "meas ac dc_gain find ota_gain at=1", 'echo "dc_gain_db = $&dc_gain"']
-            body += middlebrook_control("cm", common, "dec 20 1k 20g").rstrip().splitlines()
-            body += [f'echo "note: {case}: common-mode loop gain $&cm_dc dB, crossover $&cm_ugf Hz"',
-                     'echo "cm_phase_margin_deg = $&cm_pm"']
-            if level == 0 and swing != 0:
-                for output, gate, name in BOOSTERS:
-                    body += middlebrook_control(output, [(f"vinj_{output}", f"iinj_{output}", gate, output, 1)],
-                                                "dec 20 1k 20g").rstrip().splitlines()
-                    body += [f'echo "note: {case}: {name} booster loop gain $&{output}_dc dB, crossover $&{output}_ugf Hz"',
-                             f'echo "boost_margin_deg = $&{output}_pm"']
-            lines += ["  " + line for line in body] + ["end"]
+        lines += [
+            f"* {stage} amplifies",
+            f"alterparam clock_level = {level}",
+            "alterparam servo_gain = 1000",
+            "alterparam cm_hold = 0.6",
+            "reset",
+            "op",
+            "let cm_level_fit = v(cm_set)",
+            "let cm_servo_miss = (v(outp) + v(outn))/2 - v(vcmo)",
+            f'echo "note: {stage} servo holds cmfb at $&cm_level_fit V, output common mode off vcmo by $&cm_servo_miss V"',
+            'set cm_level = "$&cm_level_fit"',
+            "alterparam servo_gain = 0",
+            "alterparam cm_hold = $cm_level",
+            "reset",
+            "op",
+            "let cm_miss = abs((v(outp) + v(outn))/2 - v(vcmo))",
+            f'echo "note: {stage} output common mode off vcmo by $&cm_miss V with the cmfb source frozen at $cm_level V"',
+            "if cm_miss > 5e-3",
+            f'  echo "stability: the CMFB operating point of {stage} could not be fitted within 5 mV"',
+            "  quit 1",
+            "end",
+        ]
+        # each ac run makes a new plot, so every figure is printed before the next break is driven
+        lines += middlebrook_control("dm", differential).rstrip().splitlines()
+        lines += [f'echo "note: {stage} loop gain $&dm_dc dB, crossover $&dm_ugf Hz"', 'echo "phase_margin_deg = $&dm_pm"']
+        lines += middlebrook_control("cm", common).rstrip().splitlines()
+        lines += [f'echo "note: {stage} common-mode loop gain $&cm_dc dB, crossover $&cm_ugf Hz"',
+                  'echo "cm_phase_margin_deg = $&cm_pm"']
     lines += [".endc", ".end"]
     return lines
 

@@ -10,7 +10,7 @@ xpair1 vinp vinn o1p o1n tp8 tn8 refp refn vcmi vcmo ibias1 t1_5 t1_4 t1_3 t1_2 
 + p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb ca cb d1h d1l d2h d2l vdda vddd vss pair
 
 * next stage: core at mid trim code and its stage-A sub-adc
-xload o1p o1n o2p o2n o2p o2n cmfb2 cmfb2 bn2p bn2n bn2p bn2n bp2p bp2n bp2p bp2n refp refn vcmi vcmo ibias2 dap dam daz dbp dbm dbz
+xload o1p o1n o2p o2n o2p o2n cmfb2 cmfb2 refp refn vcmi vcmo ibias2 dap dam daz dbp dbm dbz
 + vdda vss vss vss vss vss p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb vdda vddd vss pair_core
 xsub o1p o1n tp8 tn8 tn8 tp8 ca amp2 dap dam daz d3h d3l vddd vss subadc
 xdbz dbz amp1 vddd vss sg13g2_buf_1

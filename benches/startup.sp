@@ -26,11 +26,11 @@ vsense2 ibias2 core2 0
 vsense3 ibias3 core3 0
 
 * phases held low, trim at code 0: only the bias path of each core matters here
-xcore1 vinp vinn o1p o1n o1p o1n c1 c1 bn1p bn1n bn1p bn1n bp1p bp1n bp1p bp1n refp refn vcmi vcmo core1 0 0 0 0 0 0 0 0 0 0 0 0
+xcore1 vinp vinn o1p o1n o1p o1n c1 c1 refp refn vcmi vcmo core1 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vdda vddd 0 pair_core
-xcore2 vinp vinn o2p o2n o2p o2n c2 c2 bn2p bn2n bn2p bn2n bp2p bp2n bp2p bp2n refp refn vcmi vcmo core2 0 0 0 0 0 0 0 0 0 0 0 0
+xcore2 vinp vinn o2p o2n o2p o2n c2 c2 refp refn vcmi vcmo core2 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vdda vddd 0 pair_core
-xcore3 vinp vinn o3p o3n o3p o3n c3 c3 bn3p bn3n bn3p bn3n bp3p bp3n bp3p bp3n refp refn vcmi vcmo core3 0 0 0 0 0 0 0 0 0 0 0 0
+xcore3 vinp vinn o3p o3n o3p o3n c3 c3 refp refn vcmi vcmo core3 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vdda vddd 0 pair_core
 
 * the intended operating point at tt, so that the final values come from the running state

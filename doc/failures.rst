@@ -499,3 +499,15 @@ No operating point of the pair fixture at ss_cold with KLU
    same corner, and each change alone in the fixture, had solved. The same deck with ngspice's
    default sparse solver and otherwise the same options solves at once, so the pair decks now
    leave KLU out, as the stability deck already did.
+
+Gain-boosted OTA carried stage B's residue into stage A
+   With the gain-boosted OTA merged onto the gate-boosted switches, the split-Cs DAC and the leaner
+   logic, the gamma bench read 2.0e-2 (stage 1) and 1.1e-3 (stage 2) at tt, 1.4e-2 and 3.3e-4 at
+   ss_cold and 2.7e-2 and 6.8e-4 at ff_hot, where the first-cut OTA with the same switches read
+   4.6e-4 and 7.0e-4 at ff_hot. Almost all of stage 1's figure is one term, a coefficient of
+   -0.007 to -0.0135 on stage B's previous residue, which is what a pair without rst shows. The
+   stability bench had read 73 to 86 dB of DC gain and 54 to 72 degrees in the booster loops,
+   whose crossovers (38 to 50 MHz) lie below the main loop's (53 MHz). The likely cause is a slow
+   doublet of the boosting loops, whose state rst does not clear, but it has not been traced. The
+   first-cut OTA is back in the design; the gain-boosted OTA waits for boosters faster than the
+   main loop or for their outputs to be cleared in rst.

@@ -4,10 +4,10 @@
 .include boost_switch.spice
 .include gate_boost.spice
 
-.subckt pair_core inp inn outp outn fbp fbn cmfb cmc bnp bnn gnp gnn bpp bpn gpp gpn refp refn vcmi vcmo ibias dap dam daz dbp dbm dbz trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb vdda vddd vss
+.subckt pair_core inp inn outp outn fbp fbn cmfb cmc refp refn vcmi vcmo ibias dap dam daz dbp dbm dbz trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb vdda vddd vss
 
 * shared ota
-xota sumn sump outp outn cmfb cmc bnp bnn gnp gnn bpp bpn gpp gpn vcmo ibias trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b vdda vss ota
+xota sumn sump outp outn cmfb cmc vcmo ibias trim5 trim4 trim3 trim2 trim1 trim0 p1 p1b p2 p2b vdda vss ota
 
 * reset
 xrstsum sump rst sumn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the input difference in 3 ns
