@@ -3,7 +3,7 @@
 FirstPairShare is an 8-bit, 10 MS/s pipelined ADC on IHP SG13G2, built from 1.2 V sg13_lv
 devices for the baseband of a low-power radio receiver. Six 1.5-bit stages and a 2-bit flash
 convert a 0.8 V peak-to-peak differential input. Consecutive stages are grouped in three
-identical pairs, and each pair shares one gain-boosted folded-cascode OTA. The OTA input carries a parasitic
+identical pairs, and each pair shares one folded-cascode OTA. The OTA input carries a parasitic
 Cp that would otherwise carry each residue into the next amplify phase, a memory error of about
 gamma = 2 (Cp/Cf)/A. A short reset phase (rst) between the two stages of a pair shorts the OTA
 inputs together and to vcmi and shorts the OTA outputs together, so every amplify phase starts
@@ -55,21 +55,18 @@ gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI r
 
 Cost is set by time points, and time points by the switching instants after each clock edge. Of
 the time, 90 % is device evaluation in the kit's compiled PSP model, so it goes with the number
-of MOS devices times the Newton iterations. The whole converter (1330 MOS) takes 2835 Newton
-iterations a clock cycle at tt, 3075 at ss_cold and 2713 at ff_hot in 4-cycle runs of its
-segment deck on the committed design (nominal devices), with the converter bench's settings:
-reltol 1e-3, trtol 4, a 2 ns maximum step and a breakpoint every 0.25 ns from 0.3 ns to the end
-of phase_gen's switching after each clock edge (9.75 ns at tt, 8.25 ns at ff_hot, 12.5 ns at
-ss_cold and elsewhere). The same runs took 46, 51 and 45 s a cycle with seven other simulations
-on the 8 cores; a 4-cycle run on an idle core of the previous design took 40 s a cycle (3007
-iterations, 1361 MOS), against the 15 s of the cost target. The comparators' SR latches (two
-NAND gates driven by the StrongARM's own set and reset nodes) and the sub-ADC's DAC-control
-logic (62 MOS a sub-ADC, from 82) and the shorter grid at tt and ff_hot took 16 % off iterations
-times devices at tt, 19 % at ff_hot and 10 % at ss_cold; the gain-boosted OTA and the bootstrap
-changes then added about as many devices back. The pair fixture takes about 2580 iterations a
-cycle at tt with the pair decks' settings (trtol 7, the default sparse solver), about 25 s a
-cycle. Earlier attempts that stopped with 'timestep too small' and were put back, and trtol 7 in
-the converter, are in doc/failures.rst. The cost stays on the pending list.
+of MOS devices times the Newton iterations. The converter bench runs with reltol 1e-3, trtol 4,
+a 2 ns maximum step and a breakpoint every 0.25 ns from 0.3 ns to the end of phase_gen's
+switching after each clock edge (9.75 ns at tt, 8.25 ns at ff_hot, 12.5 ns at ss_cold and
+elsewhere). A 4-cycle run on an idle core of the design before the latest changes took 40 s a
+cycle (3007 iterations, 1361 MOS), against the 15 s of the cost target. The comparators' SR
+latches (two NAND gates driven by the StrongARM's own set and reset nodes), the sub-ADC's
+DAC-control logic (62 MOS a sub-ADC, from 82) and the shorter grid at tt and ff_hot took 16 %
+off iterations times devices at tt, 19 % at ff_hot and 10 % at ss_cold in 4-cycle runs with the
+first-cut switches. The pair fixture takes about 2580 iterations a cycle at tt with the pair
+decks' settings (trtol 7, the default sparse solver), about 25 s a cycle. Earlier attempts that
+stopped with 'timestep too small' and were put back, and trtol 7 in the converter, are in
+doc/failures.rst. The cost stays on the pending list.
 
 A run's time below is its wall time inside the clean-clone CI run at commit a291955, where
 signoff runs eight at a time and each converter run adds a second ngspice process for its second
@@ -123,10 +120,6 @@ plates sit on the outputs both while the stage samples (p2) and while it amplifi
 the sample is taken when p2e opens the top plates. Stage A's flip-around switches close with p2
 at the start of rst, while its top plates float, so they share the sampling bootstrap on each
 output.
-
-The OTA is a folded cascode with one cascode at each rail, each cascode held by a folded
-gain-boosting amplifier whose reference comes from a replica of the cascode bias, and a
-switched-capacitor CMFB whose bottom-plate switches are single PMOS devices in their own wells.
 
 vcmi comes from an NMOS source follower in bias_gen (seven units over a one-unit diode replica
 on a 50 kohm reference, about 49 uA into a 5 kohm load), and a 59 pF cap_cmim reservoir there
