@@ -402,7 +402,9 @@ ever on both references, every switch off while its amplify phase is low), its t
 the next sampling edge, the reference charge, the capacitor ratios of the split halves (a zero
 offset of 0.35 mV at one sigma against the 3.2 mV of the residue row), the hold order of the
 pull-downs (on within about 1 ns, far ahead of the next turn-on), the matched time constants of
-the three-plate sampling switch and the follower's damping were found sound.
+the three-plate sampling switch and the follower's damping were found sound. The design read and
+run then also held the gain-boosted OTA, which was taken back out afterwards because of its
+memory (doc/failures.rst); the figures below come from those runs.
 
 .. list-table::
    :header-rows: 1
