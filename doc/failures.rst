@@ -510,4 +510,6 @@ Gain-boosted OTA carried stage B's residue into stage A
    whose crossovers (38 to 50 MHz) lie below the main loop's (53 MHz). The likely cause is a slow
    doublet of the boosting loops, whose state rst does not clear, but it has not been traced. The
    first-cut OTA is back in the design; the gain-boosted OTA waits for boosters faster than the
-   main loop or for their outputs to be cleared in rst.
+   main loop or for their outputs to be cleared in rst. A stability run of it at ff_hot, stopped after
+   25 minutes in stage B's states, read 72.7 to 73.0 dB in stage A but 58.4 dB in stage B at
+   mid-swing, under the 64 dB it was built for, and booster margins of 53 to 72 degrees.
