@@ -379,9 +379,10 @@ were found sound.
      - 50 kohm and 59 pF give vcmi a 2.9 us time constant: 90 % at 6.8 us and within 1 mV at
        16 us after power-up, while the start-up row times only the bias currents.
      - serious
-     - Partly fixed. With the follower, vcmi is within 1 mV 1.26 us after power-up at tt, inside
-       the 2 us of the start-up row but after the bias currents; ss_cold and ff_hot not run.
-     - vcmi_startup on the pending list
+     - Fixed. With the follower, vcmi is within 1 mV 1.26, 1.11 and 1.55 us after the supply
+       reached 90 % (100 ns ramp) at tt, ss_cold and ff_hot, inside the 2 us of the start-up
+       row, though after the bias currents (0.44 to 0.84 us).
+     - startup bench (printed as a note; the start-up row times the bias currents)
    * - 7
      - The flash's dummy stage load uses transmission gates, so OTA 3 sees neither the lifted
        bottom plates nor the discharge of 1, and pair_front does not represent pair 3.

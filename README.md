@@ -27,26 +27,28 @@ refp, refn -> ref_ladder -> thresholds, vcmo          bias_gen -> ibias1..3, vcm
 ## Results
 
 Every figure below comes from the schematic (with estimated wire loads), not from the model or
-an extracted layout. gamma, residue, residue_drift and psrr run on pair 1 inside its real
+an extracted layout. gamma, residue, residue_drift, psrr and stress run on pair 1 inside its real
 surroundings (benches/pair_front.spice: phases, bias, ladder and the next stage's sampling
 network). Each figure comes from `signoff run signoff/adc.toml` in a clean clone (bash .ci/run)
-at commit a291955, with the gate-boosted mid-rail switches and the first cut's OTA. Rows marked
-unmet stand in signoff/pending with their reasons.
+at commit b56e17f, with the gate-boosted mid-rail switches, the split-Cs DAC zero, the vcmi
+follower and the first cut's OTA. Rows marked unmet stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| whole converter, worst code error, 128 samples (1 LSB at tt with 2 samples, 2 LSB at every corner) | 1 LSB; samples 1 and 2: 1, 1 LSB | 1 LSB | not measured: ngspice stopped a segment 7 cycles in | met at tt and ss_cold, pending at ff_hot |
-| power (at most 3 mW at tt) | 0.62 mW (0.62, 0.63 mW in the samples) | 0.53 mW | | met |
-| gamma, stage 1 / stage 2 (at most 5e-4) | 7.9e-5 / 1.5e-4 | 9.6e-4 / 9.0e-4 | 2.5e-4 / 3.4e-4 | unmet at ss_cold |
-| gamma without rst (rst_en low), stage 1 / stage 2 | 3.2e-2 / 6.5e-4 | 2.8e-2 / 1.7e-3 | 6.9e-2 / 1.4e-3 | comparison, from the fault run |
-| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.725, 0.436, 0.335, 0.209 % | | unmet |
-| stage 1 settling, time constants in the net amplify time, 4 samples (at least 12) | | 8.28, 8.24, 7.85, 8.26 | | unmet |
-| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.612, 0.325, 0.848, 0.535 % | | unmet |
-| largest terminal voltage of any MOS, 100 ns ramp and 1.2 times overrange (at most 1.32 V) | 1.548 V | 1.495 V | 1.584 V | unmet |
-| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -91.7, -86.2 | -87.1, -81.1 | -80.2, -81.4 | met |
-| start-up, 100 ns / 10 us ramp (at most 2 us) | 0.69 / 0 us | 0.43 / 0 us | 0.76 / 0 us | met |
-| phase margin, 2 amplify states (at least 60 deg) | 79.9, 93.9 deg | 84.5, 91.8 deg | 81.3, 81.3 deg | met, with the bootstrap gates not lifted in the bench |
-| CM phase margin, 2 amplify states (at least 45 deg) | 96.1, 89.2 deg | 81.9, 110.7 deg | 88.0, 87.7 deg | met |
+| whole converter, worst code error, 128 samples (1 LSB at tt with 2 samples, 2 LSB at every corner) | 1 LSB; samples 1 and 2: 1, 1 LSB | 1 LSB | not measured: ngspice stopped a segment 11 cycles in | met at tt and ss_cold, pending at ff_hot |
+| power (at most 3 mW at tt) | 0.68 mW (0.69, 0.69 mW in the samples) | 0.55 mW | | met |
+| gamma, stage 1 / stage 2 (at most 5e-4) | 7.5e-5 / 1.6e-4 | 6.1e-4 / 5.5e-4 | 4.6e-4 / 7.0e-4 | unmet at ss_cold and ff_hot |
+| gamma without rst (rst_en low), stage 1 / stage 2 | not measured: ngspice stopped a segment | 2.5e-2 / 1.5e-3 | 5.7e-2 / 3.8e-4 | comparison, from the fault run |
+| residue error, 4 samples at ss_cold (at most 0.4 %) | | 0.305, 0.383, 0.578, 1.079 % | | unmet in samples 3 and 4 |
+| stage 1 settling, time constants in the net amplify time, 4 samples (at least 12) | | 8.31, 8.42, 8.24, 8.24 | | unmet |
+| residue error with the trim searched at 85 C, 4 samples (at most 0.4 %) | | 0.305, 0.567, 0.755, 1.263 % | | unmet |
+| largest terminal voltage of any MOS in the pair fixture, 100 ns ramp and 1.2 times overrange (at most 1.32 V) | 1.454 V | 1.442 V | 1.588 V | unmet |
+| largest terminal voltage in the converter's pair cores, flash and bias_gen (at most 1.32 V) | 1.456 V; samples 1.477, 1.472 V | 1.457 V | not measured | unmet |
+| psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -108.5, -89.1 | -88.5, -92.5 | -81.7, -82.3 | met |
+| start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
+| vcmi within 1 mV, 100 ns / 10 us ramp (note of the startup bench) | 1.26 / 0.81 us | 1.11 / 0.80 us | 1.55 / 0.83 us | inside the 2 us |
+| phase margin, 2 amplify states (at least 60 deg) | 66.6, 76.0 deg | 64.5, 76.2 deg | 81.4 deg; stage B not measured | met at tt and ss_cold, with the bootstrap gates not lifted in the bench |
+| CM phase margin, 2 amplify states (at least 45 deg) | 96.8, 81.3 deg | 81.5, 91.8 deg | 88.0 deg; stage B not measured | met at tt and ss_cold |
 | phase budget: lead, shortest rst, rst to amplify, net amplify (0.2, 1.5 to 6, 0.2, 41 ns) | 0.63 ns, 3.35 ns, 0.55 ns, 43.8 ns | 0.96 ns, 4.64 ns, 0.78 ns, 41.18 ns | 0.48 ns, 2.71 ns, 0.44 ns, 45.1 ns | met (worst of each pair of edges) |
 
 gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI run.
@@ -68,28 +70,30 @@ decks' settings (trtol 7, the default sparse solver), about 25 s a cycle. Earlie
 stopped with 'timestep too small' and were put back, and trtol 7 in the converter, are in
 doc/failures.rst. The cost stays on the pending list.
 
-A run's time below is its wall time inside the clean-clone CI run at commit a291955, where
-signoff runs eight at a time and each converter run adds a second ngspice process for its second
-segment, so a run's time there is above its time on an idle core.
+A run's time below is its wall time inside the clean-clone CI run at commit b56e17f, where
+signoff runs eight at a time and the converter and gamma runs add processes for their segments,
+so a run's time there is above its time on an idle core.
 
 | Bench | Runs in CI | Time of one run in CI | Time of one run on an idle core |
 |---|---|---|---|
-| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 82 to 93 min | about 43 min, estimated from 2980 iterations a cycle at 12.5 ms |
-| gamma | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 20 to 21 min | about 11 min, estimated |
-| residue | 4 samples at ss_cold | 14 to 15 min | 9.5 min for samples 1 and 2, by signoff sim with five runs on the 8 cores |
-| residue_drift | 4 samples at ss_cold | 9 to 10 min | 8.8 min for samples 1 and 2, by signoff sim with five runs on the 8 cores |
-| psrr, 20 residues | 2 samples at each corner | 13 to 17 min | about 11 min, estimated from 25 cycles at 2580 iterations |
-| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 7 to 8 min | 7.6 min at tt, by signoff sim with five runs on the 8 cores |
+| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 77 to 85 min (the seeded runs after an 11-minute trim search; ff_hot stopped at 59 min) | not timed; about 35 to 40 min from the 4-cycle runs |
+| gamma, three segments of 12 cycles in parallel | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 13 to 14 min (fault reruns under 6 min) | not timed |
+| residue | 4 samples at ss_cold | 15 to 16 min | 9.5 min for samples 1 and 2 of the previous design, by signoff sim with five runs on the 8 cores |
+| residue_drift | 4 samples at ss_cold | 10 to 13 min | 8.8 min for samples 1 and 2 of the previous design, likewise |
+| psrr, 20 residues | 2 samples at each corner | 17 to 22 min | about 11 min, estimated from 25 cycles at 2580 iterations |
+| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 8 min | 7.6 min at tt for the previous design, by signoff sim with five runs on the 8 cores |
 | stability | tt, ss_cold, ff_hot | 2 min | 1.1 min at tt, by signoff sim |
-| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 1 to 2 min | 0.9 min at tt, by signoff sim |
+| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 2 min | 0.9 min at tt, by signoff sim |
 | phase_gen | tt, ss_cold, ff_hot | under 1 min | 0.35 min at tt, by signoff sim |
 
-The whole clean-clone run of bash .ci/run took 102 minutes of wall time on this machine (8
-cores) at commit a291955, of which the spec rows took 93 minutes and the fault reruns 9, against
-the 90 minutes of the CI budget; two other simulations ran on the machine during its first
-15 minutes. signoff run ended with SIGNOFF OPEN. Of the two planted faults,
-startup_branch_removed is caught. rst_en_tied_low stands pending, because gamma already fails at
-ss_cold without it, so signoff cannot count it as caught.
+The whole clean-clone run of bash .ci/run took 94 minutes of wall time on this machine (8 cores)
+at commit b56e17f, of which the spec rows took 88 minutes and the fault reruns 6, against the
+90 minutes of the CI budget; nothing else ran on the machine. signoff run ended with SIGNOFF FAIL,
+because three items that the run newly showed (phase_margin and cm_phase_margin not measured at
+ff_hot, and the new terminal_voltage_converter row) were not yet on the pending list; they stand
+there now with that run's figures. Of the two planted faults, startup_branch_removed is caught.
+rst_en_tied_low stands pending, because gamma already fails at ss_cold and ff_hot without it, so
+signoff cannot count it as caught.
 
 ## Operation
 
