@@ -57,16 +57,18 @@ gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI r
 
 Cost is set by time points, and time points by the switching instants after each clock edge. Of
 the time, 90 % is device evaluation in the kit's compiled PSP model, so it goes with the number
-of MOS devices times the Newton iterations. The converter bench runs with reltol 1e-3, trtol 4,
-a 2 ns maximum step and a breakpoint every 0.25 ns from 0.3 ns to the end of phase_gen's
-switching after each clock edge (9.75 ns at tt, 8.25 ns at ff_hot, 12.5 ns at ss_cold and
-elsewhere). A 4-cycle run on an idle core of the design before the latest changes took 40 s a
-cycle (3007 iterations, 1361 MOS), against the 15 s of the cost target. The comparators' SR
-latches (two NAND gates driven by the StrongARM's own set and reset nodes), the sub-ADC's
-DAC-control logic (62 MOS a sub-ADC, from 82) and the shorter grid at tt and ff_hot took 16 %
-off iterations times devices at tt, 19 % at ff_hot and 10 % at ss_cold in 4-cycle runs with the
-first-cut switches. The pair fixture takes about 2580 iterations a cycle at tt with the pair
-decks' settings (trtol 7, the default sparse solver), about 25 s a cycle. Earlier attempts that
+of MOS devices times the Newton iterations. The whole converter (1279 MOS) takes 2770 Newton
+iterations and 38.4 s a clock cycle at tt, 3010 and 41.7 s at ss_cold and 2674 and 37.6 s at
+ff_hot, in 4-cycle runs of its segment deck on the committed design, three at once on the 8
+cores with nothing else running, against the 15 s of the cost target. The converter bench runs
+with reltol 1e-3, trtol 4, a 2 ns maximum step and a breakpoint every 0.25 ns from 0.3 ns to the
+end of phase_gen's switching after each clock edge (9.75 ns at tt, 8.25 ns at ff_hot, 12.5 ns at
+ss_cold and elsewhere). Before the comparators' SR latches became two NAND gates driven by the
+StrongARM's own set and reset nodes, the sub-ADC's DAC-control logic was cut from 82 to 62 MOS
+and the grid was shortened at tt and ff_hot, the converter took 3007 iterations and 40 s a cycle
+at tt (1361 MOS). The pair fixture took about 2580 iterations a cycle at tt with the pair
+decks' settings (trtol 7, then with KLU) before the latest changes, about 25 s a cycle; it now
+runs on the default sparse solver and has not been timed again. Earlier attempts that
 stopped with 'timestep too small' and were put back, and trtol 7 in the converter, are in
 doc/failures.rst. The cost stays on the pending list.
 
@@ -76,7 +78,7 @@ so a run's time there is above its time on an idle core.
 
 | Bench | Runs in CI | Time of one run in CI | Time of one run on an idle core |
 |---|---|---|---|
-| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 77 to 85 min (the seeded runs after an 11-minute trim search; ff_hot stopped at 59 min) | not timed; about 35 to 40 min from the 4-cycle runs |
+| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 77 to 85 min (the seeded runs after an 11-minute trim search; ff_hot stopped at 59 min) | about 45 min for 70 cycles, from the 4-cycle runs (38 to 42 s a cycle) |
 | gamma, three segments of 12 cycles in parallel | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 13 to 14 min (fault reruns under 6 min) | not timed |
 | residue | 4 samples at ss_cold | 15 to 16 min | 9.5 min for samples 1 and 2 of the previous design, by signoff sim with five runs on the 8 cores |
 | residue_drift | 4 samples at ss_cold | 10 to 13 min | 8.8 min for samples 1 and 2 of the previous design, likewise |
