@@ -166,6 +166,11 @@ def stress():
 
 
 PHASES = "p1 p1b p1e p1eb p2 p2b p2e p2eb amp1 amp1b amp2 amp2b rst rstb"
+# the servo's own loop through 1 Gohm then crosses over near 50 kHz, far below the OTA's loops
+AC_SERVO_GAIN = 30
+# gates of the stage-B sampling bootstrap, on while stage A amplifies, and their source nodes
+LIFTED_GATES = [("sample_gate_p", "outp"), ("sample_gate_n", "outn")]
+LIFT = 0.8
 
 
 def stability():
@@ -174,10 +179,11 @@ def stability():
     The pair is loaded by its own sub-ADCs and by the flash, whose dummy network is the lightest
     load that any pair sees. Bench-only 1 Gohm paths set the DC levels that capacitors leave
     open: each summing node from its own output and vcmi, and the CMFB node from a servo source
-    that holds the output common mode on vcmo in a first operating point. The servo's level is
-    then frozen, so the ac runs see a constant source behind 1 Gohm. With about 200 fF on each
-    of these nodes the paths sit near 1 kHz, far below any crossover; a higher value lets the
-    gate leakage of the input pair and the load gates move the operating point by volts.
+    that holds the output common mode on vcmo. A first operating point at a high servo gain finds
+    the servo's level; the ac runs keep the servo at a low gain around that level. With about
+    200 fF on each of these nodes the paths sit near 1 kHz, far below any crossover; a higher
+    value lets the gate leakage of the input pair and the load gates move the operating point by
+    volts.
     """
     lines = deck.levels("stability: shared OTA loop gain by Middlebrook's method in both amplify states") + [NOTE]
     # nodes that only capacitors reach need a path for the operating point; stays ten times above the setters
@@ -227,8 +233,16 @@ def stability():
         "rsum_fn fbn xdut.sumn 1G",
         "rsum_ip xdut.sump vcmi 1G",
         "rsum_in xdut.sumn vcmi 1G",
-        ".control",
+        # The operating point leaves every bootstrap capacitor uncharged and its gate near 1 V. The
+        # stage-B sampling bootstrap, whose gates also close stage A's flip-around switches, is
+        # held at its source plus the lift it gives in the running circuit (about 0.8 vdd) while
+        # stage A amplifies, and let go while stage B does.
+        f".param lift = {{{LIFT:g}*vdd}}",
     ]
+    for gate, source in LIFTED_GATES:
+        lines += [f"vlift_{gate} lift_{gate} {source} dc {{lift}}",
+                  f"rlift_{gate} lift_{gate} xdut.{gate} {{1 + 1e12*clock_level}}"]
+    lines += [".control"]
     differential = [("vinj_p", "iinj_p", "fbp", "outp", 1), ("vinj_n", "iinj_n", "fbn", "outn", -1)]
     common = [("vinj_cm", "iinj_cm", "cmc", "cmfb", 1)]
     for level, stage in ((0, "stage A"), (1, "stage B")):
@@ -243,12 +257,14 @@ def stability():
             "let cm_servo_miss = (v(outp) + v(outn))/2 - v(vcmo)",
             f'echo "note: {stage} servo holds cmfb at $&cm_level_fit V, output common mode off vcmo by $&cm_servo_miss V"',
             'set cm_level = "$&cm_level_fit"',
-            "alterparam servo_gain = 0",
+            # The output common mode moves about 80 dB more than the CMFB node, so a source frozen
+            # at the printed level would miss by millivolts; a low servo gain takes up the rounding.
+            f"alterparam servo_gain = {AC_SERVO_GAIN:g}",
             "alterparam cm_hold = $cm_level",
             "reset",
             "op",
             "let cm_miss = abs((v(outp) + v(outn))/2 - v(vcmo))",
-            f'echo "note: {stage} output common mode off vcmo by $&cm_miss V with the cmfb source frozen at $cm_level V"',
+            f'echo "note: {stage} output common mode off vcmo by $&cm_miss V with the cmfb source at $cm_level V and a servo gain of {AC_SERVO_GAIN:g}"',
             "if cm_miss > 5e-3",
             f'  echo "stability: the CMFB operating point of {stage} could not be fitted within 5 mV"',
             "  quit 1",

@@ -513,3 +513,14 @@ Gain-boosted OTA carried stage B's residue into stage A
    main loop or for their outputs to be cleared in rst. A stability run of it at ff_hot, stopped after
    25 minutes in stage B's states, read 72.7 to 73.0 dB in stage A but 58.4 dB in stage B at
    mid-swing, under the 64 dB it was built for, and booster margins of 53 to 72 degrees.
+
+Stability bench blind at ff_hot and at ss_cold
+   With the split-Cs DAC, the clean-clone run's stability bench stopped at ff_hot before stage B's
+   figures: the CMFB servo, frozen at the level it printed, left the output common mode 6.95 mV
+   off vcmo, because the output moves about 80 dB more than the CMFB node and the printed level
+   carries six digits. The same run read stage A crossing over at 303 kHz at ss_cold, because the
+   operating point leaves the bootstrap capacitors uncharged and the flip-around switches with
+   about 0.4 V of gate drive. The bench now keeps the servo at a gain of 30 in the ac runs (its
+   own loop crosses over near 50 kHz) and holds the stage-B sampling bootstrap's gates at their
+   source plus 0.8 vdd while stage A amplifies. Stage A then crosses over at 34 MHz at ss_cold,
+   and every corner reads 76 to 86 degrees.

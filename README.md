@@ -47,11 +47,20 @@ follower and the first cut's OTA. Rows marked unmet stand in signoff/pending wit
 | psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -108.5, -89.1 | -88.5, -92.5 | -81.7, -82.3 | met |
 | start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
 | vcmi within 1 mV, 100 ns / 10 us ramp (note of the startup bench) | 1.26 / 0.81 us | 1.11 / 0.80 us | 1.55 / 0.83 us | inside the 2 us |
-| phase margin, 2 amplify states (at least 60 deg) | 66.6, 76.0 deg | 64.5, 76.2 deg | 81.4 deg; stage B not measured | met at tt and ss_cold, with the bootstrap gates not lifted in the bench |
-| CM phase margin, 2 amplify states (at least 45 deg) | 96.8, 81.3 deg | 81.5, 91.8 deg | 88.0 deg; stage B not measured | met at tt and ss_cold |
+| phase margin, stage A / stage B amplifying (at least 60 deg) | 83.4, 76.0 deg | 86.2, 76.2 deg | 81.5, 76.4 deg | met (signoff sim after the CI run, with the bench's two later changes below) |
+| CM phase margin, stage A / stage B amplifying (at least 45 deg) | 86.9, 81.3 deg | 92.5, 91.7 deg | 87.6, 89.6 deg | met (likewise) |
 | phase budget: lead, shortest rst, rst to amplify, net amplify (0.2, 1.5 to 6, 0.2, 41 ns) | 0.63 ns, 3.35 ns, 0.55 ns, 43.8 ns | 0.96 ns, 4.64 ns, 0.78 ns, 41.18 ns | 0.48 ns, 2.71 ns, 0.44 ns, 45.1 ns | met (worst of each pair of edges) |
 
 gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI run.
+
+The CI run read the phase margins with the stability bench as it stood at b56e17f: 66.6 and
+76.0 deg at tt, 64.5 and 76.2 deg at ss_cold and 81.4 deg at ff_hot, where stage B's figures
+were missing. That bench froze the CMFB servo at its printed level, which missed by 6.95 mV at
+ff_hot, and left the bootstrap gates unlifted, so stage A's flip-around switches barely
+conducted and stage A crossed over at 303 kHz at ss_cold. The bench now keeps the servo at a low
+gain in the ac runs and holds the stage-B sampling bootstrap's gates at their source plus
+0.8 vdd while stage A amplifies; the rows above come from `signoff sim signoff/adc.toml
+stability --corner CORNER` at each corner on the committed design.
 
 ## Simulation cost
 
