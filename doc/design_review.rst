@@ -155,9 +155,11 @@ Second review
      - With static phases a gate-boosted switch in the loop is off, so the stability bench would
        print a margin for the wrong loop.
      - serious
-     - The switches inside the amplify loop (summing-node and flip-around switches) are not
-       boosted. Only the stage-A input switch is, and it is open in every amplify state. A boosted
-       loop switch would need its gate set from a clocked transient.
+     - Stage A's flip-around switches are now gate-boosted on the stage-B sampling bootstrap.
+       The stability bench holds that bootstrap's gates at their source plus 0.8 vdd while stage
+       A amplifies, from a bench-only source; the value is the bootstraps' lift, not read from a
+       transient at each corner (stability_lift on the pending list). The summing-node switches
+       are not boosted.
      - stability bench
 
 Review of the first cut as built
