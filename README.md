@@ -62,6 +62,22 @@ gain in the ac runs and holds the stage-B sampling bootstrap's gates at their so
 0.8 vdd while stage A amplifies; the rows above come from `signoff sim signoff/adc.toml
 stability --corner CORNER` at each corner on the committed design.
 
+### Crossings
+
+`make crossings` runs phase_gen, stability, startup and residue (nominal devices, trim searched)
+at the crossings of the specification's ranges, outside CI. The figures below come from that
+run on the committed design (residue, startup) and from `signoff sim long/crossings.toml BENCH
+--corner CORNER` for phase_gen and for stability after the bench change above, all on the
+schematic. The residue misses at ss_hot and ff_hot_low are open.
+
+| Crossing | Phase budget: lead, shortest rst, rst to amplify, net amplify | Phase margin, CM margin | Start-up, 100 ns ramp | Residue error |
+|---|---|---|---|---|
+| ss_hot (ss, 1.08 V, 85 C, wcs) | 0.88, 4.33, 0.73, 41.74 ns | 78.1 to 86.3, 88.2 to 92.0 deg | 1.34 us | 0.685 %, unmet |
+| ff_cold (ff, 1.32 V, -40 C, bcs) | 0.47, 2.63, 0.42, 45.17 ns | 72.2 to 81.0, 82.4 to 87.2 deg | 0.27 us | 0.174 % |
+| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 0.54, 2.78, 0.47, 44.70 ns | 75.2 to 82.7, 86.6 to 90.3 deg | 0.92 us | 0.483 %, unmet |
+| ss_passives_bcs (ss, 1.2 V, 27 C, bcs) | 0.61, 2.94, 0.51, 44.37 ns | 76.0 to 84.5, 82.0 to 86.5 deg | 0.55 us | 0.232 % |
+| ff_passives_wcs (ff, 1.2 V, 27 C, wcs) | 0.67, 3.88, 0.61, 43.02 ns | 74.6 to 82.7, 81.9 to 87.2 deg | 1.01 us | 0.204 % |
+
 ## Simulation cost
 
 Cost is set by time points, and time points by the switching instants after each clock edge. Of
