@@ -227,16 +227,18 @@ plan.
      - serious
      - Same-step settings under a breakpoint grid, and the converter in CI. A phase generator
        with one gate from tap to line and latch-free comparators cut iterations but made the
-       benches stop, and were put back (doc/failures.rst). The cost target of 15 s a cycle is not
-       reached.
+       benches stop, and were put back (doc/failures.rst). NAND SR latches, leaner sub-ADC logic
+       and a grid window by corner were kept. The cost target of 15 s a cycle is not reached
+       (38 to 42 s on this machine).
      - codes_typical, codes_corners and power in CI; converter_cost on the pending list
    * - 8
      - vcmi comes from 50 kohm and 2 pF and dips 14 mV at every rst.
      - minor
-     - A 59 pF cap_cmim reservoir on vcmi in bias_gen. The gamma deck run by hand on the
-       schematic showed 0.71 mV at tt and 0.52 mV at ss_cold after the first microsecond. The
-       reservoir gives vcmi a 3 us time constant at power-up.
-     - vcmi_startup and vcmi_charge on the pending list
+     - A 59 pF cap_cmim reservoir on vcmi in bias_gen, driven by a source follower. vcmi moves
+       0.45 to 0.71 mV at rst in the pair fixture, but up to 1.35 mV in the whole converter at
+       ff_hot (second switch review, finding 3), and is within 1 mV 1.11 to 1.55 us after
+       power-up.
+     - vcmi_charge on the pending list; startup bench
    * - 9
      - The pending list quoted figures that the CI runs did not show and named a branch that is
        not in the repository.
