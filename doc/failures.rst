@@ -524,3 +524,11 @@ Stability bench blind at ff_hot and at ss_cold
    own loop crosses over near 50 kHz) and holds the stage-B sampling bootstrap's gates at their
    source plus 0.8 vdd while stage A amplifies. Stage A then crosses over at 34 MHz at ss_cold,
    and every corner reads 76 to 86 degrees.
+
+Trim range short in mismatch sample 4 at ss_cold
+   With the split-Cs DAC and the new bootstraps, the residue bench's trim search of mismatch sample
+   4 at ss_cold read a summing-node difference of -3.0 mV at code 24 and -2.0 mV at code 40, so
+   it ended at code 63, the end of the 6-bit range, and every residue of that sample sat 3.7 to
+   8.6 mV low (1.079 % of span against 0.4 %). The same sample read 0.209 % with the previous
+   switches, whose mismatch draws differ. The range or the step of the trim, and the offset that
+   the new switches add, are still to be looked at.
