@@ -530,5 +530,5 @@ Trim range short in mismatch sample 4 at ss_cold
    4 at ss_cold read a summing-node difference of -3.0 mV at code 24 and -2.0 mV at code 40, so
    it ended at code 63, the end of the 6-bit range, and every residue of that sample sat 3.7 to
    8.6 mV low (1.079 % of span against 0.4 %). The same sample read 0.209 % with the previous
-   switches, whose mismatch draws differ. The range or the step of the trim, and the offset that
+   switches, but a sample's draws follow the netlist's devices, which changed with them. The range or the step of the trim, and the offset that
    the new switches add, are still to be looked at.
