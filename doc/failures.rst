@@ -101,6 +101,11 @@ Breakpoint window too short at ss_cold
    every converter segment at tt and ss_cold, but converter segment 0 at ff_hot stopped 0.70 us
    in (cycle 7). A 10-cycle run of the same segment by hand had finished.
 
+   With the split-Cs DAC and the leaner logic, the same segment stopped at 1.10269 us in the next
+   clean-clone run, again 0.69 ns after a rising clk edge, and a rerun of that run's deck by hand
+   stopped at the same instant. The stop repeats exactly, and the device that returns NaN has
+   not been traced yet.
+
 trtol 7 in the converter stopped at ff_hot
    With the pair decks' trtol of 7 in place of 4, a 12-cycle converter run at tt (mismatch
    sample 1) gave the same decisions with 12 % fewer Newton iterations (2453 against 2798 a
