@@ -23,7 +23,7 @@ from pairshare import MeasurementError  # noqa: E402
 from pairshare import deck  # noqa: E402
 from pairshare.codes import capture, code_error, ideal_code  # noqa: E402
 from pairshare.replay import FLASH_EDGE, LATENCY, replay  # noqa: E402
-from pairshare.stress import max_terminal_voltage, mos_devices, netlist_text  # noqa: E402
+from pairshare.stress import max_terminal_voltage, mos_devices, netlist_text, touched_nodes  # noqa: E402
 from pairshare.trim import linear_control  # noqa: E402
 from pairshare.waveform import crossings, read_raw, value_at  # noqa: E402
 
@@ -80,8 +80,7 @@ def stressed_devices():
     text = "\n".join([netlist_text(deck.environment("SIGNOFF_NETLIST")), netlist_text(deck.ROOT / "spice" / "pair.spice"),
                       netlist_text(deck.ROOT / "spice" / "adc.spice")] + deck.adc_instance())
     devices = mos_devices(text, cells=STRESSED_CELLS)
-    nodes = sorted({node for _, *terminals in devices for node in terminals if node != "0"})
-    return devices, [f"v({node})" for node in nodes]
+    return devices, [f"v({node})" for node in touched_nodes(devices)]
 
 
 def segment_deck(index, codes, stressed):
@@ -97,7 +96,7 @@ def segment_deck(index, codes, stressed):
         ".control",
         "set filetype=binary",
         "save " + " ".join(SAVED) + " i(vsupply_a) i(vsupply_d) i(vref_p) i(vref_n)",
-        *("save " + " ".join(stressed[start:start + 8]) for start in range(0, len(stressed), 8)),
+        *deck.save_lines(stressed),
         f"tran 1n {stop:.9g} 0 {MAX_STEP:g}",
         f"meas tran supply_a avg i(vsupply_a) from={start:.9g} to={end:.9g}",
         f"meas tran supply_d avg i(vsupply_d) from={start:.9g} to={end:.9g}",
@@ -120,7 +119,7 @@ def printed(text, name):
 
 
 def decode(folder, index, stop, vddd, devices):
-    """Codes and ideal codes of one segment's samples, and the largest terminal voltage in its pair cores."""
+    """Codes and ideal codes of one segment's samples, and the largest terminal voltage of the stressed devices."""
     folder = folder / f"segment{index}"
     vectors = read_raw(folder / f"segment{index}.raw")
     time = vectors["time"]

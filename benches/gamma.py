@@ -18,12 +18,10 @@ from pairshare import deck  # noqa: E402
 from pairshare.deck import VREF  # noqa: E402
 from pairshare.gamma import segments_gamma  # noqa: E402
 from pairshare.pairrecord import records  # noqa: E402
-from generate import GAMMA_SEGMENTS as SEGMENTS  # noqa: E402
+from generate import GAMMA_SEGMENTS as SEGMENTS, WARMUP  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-# the last warmup sample is kept as the previous sample of the segment's first level
-WARMUP = 3
-LEVELS = (".include spice/pair.spice", ".include spice/adc.spice")
+LEVELS = tuple(deck.levels("")[1:])
 
 
 def command_deck(path):
@@ -45,6 +43,7 @@ def main():
 
     parts = []
     for segment, _ in decks:
+        # the last warmup sample is kept as the previous sample of the segment's first level
         record = records(folder / f"segment{segment}" / "gamma.raw", vddd, WARMUP)
         parts.append((record["stage_a"], record["stage_b"]))
     first, second = segments_gamma(parts, VREF)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from pairshare import deck  # noqa: E402
 from pairshare.gamma import level_sequence  # noqa: E402
 from pairshare.loop import middlebrook_control  # noqa: E402
-from pairshare.stress import mos_devices, netlist_text  # noqa: E402
+from pairshare.stress import mos_devices, netlist_text, touched_nodes  # noqa: E402
 from pairshare.trim import linear_control  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -146,10 +146,7 @@ def stress_nodes(top):
     """Every node that a MOS device of the fixture's two pair cores touches, as the post script finds them."""
     text = "\n".join([netlist_text(HERE.parent / "spice" / "pair_core.spice"), netlist_text(HERE.parent / "spice" / "pair.spice"),
                       netlist_text(HERE / "pair_front.spice"), top])
-    nodes = set()
-    for _, drain, gate, source in mos_devices(text, cells=["pair_core"]):
-        nodes.update(node for node in (drain, gate, source) if node != "0")
-    return sorted(nodes)
+    return touched_nodes(mos_devices(text, cells=["pair_core"]))
 
 
 def stress():
@@ -159,8 +156,7 @@ def stress():
              f"vsupply_d vddd_source 0 pwl(0 0 {SUPPLY_RAMP:g} {{vddd}})"]
     lines = fixture("stress: pair 1 through a 100 ns supply ramp and a 1.2 times overranged input", sequence, ramps)
     top = next(line for line in lines if line.startswith("xadc "))
-    saves = textwrap.wrap(" ".join(f"v({node})" for node in stress_nodes(top)), 90, break_long_words=False)
-    lines += [".control", "set filetype=binary"] + ["save " + part for part in saves]
+    lines += [".control", "set filetype=binary"] + deck.save_lines(f"v({node})" for node in stress_nodes(top))
     lines += [f"tran 1n {(STRESS_CYCLES + 1) * deck.PERIOD:.9g} 0 {MAX_STEP}", "write stress.raw", ".endc", ".end"]
     return lines
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from pairshare import MeasurementError
-from pairshare.stress import max_terminal_voltage, mos_devices
+from pairshare.deck import save_lines
+from pairshare.stress import max_terminal_voltage, mos_devices, touched_nodes
 
 NETLIST = """
 .subckt leaf a b g vss
@@ -107,3 +108,15 @@ def test_garbled_netlists_fail(text):
 def test_no_device_in_the_named_cell_fails():
     with pytest.raises(MeasurementError):
         mos_devices(NETLIST, cells=["pair_core"])
+
+
+def test_touched_nodes_leave_out_ground_and_repeats():
+    devices = [("x1", "b", "a", "0"), ("x2", "a", "c", "gnd"), ("x3", "c", "b", "a")]
+    assert touched_nodes(devices) == ["a", "b", "c"]
+
+
+def test_save_lines_keep_every_vector_once():
+    vectors = [f"v(n{index})" for index in range(19)]
+    lines = save_lines(vectors)
+    assert len(lines) == 3 and all(line.startswith("save ") for line in lines)
+    assert [word for line in lines for word in line.split()[1:]] == vectors

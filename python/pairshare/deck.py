@@ -43,6 +43,12 @@ def levels(title):
     return [title, ".include spice/pair.spice", ".include spice/adc.spice"]
 
 
+def save_lines(vectors):
+    """ngspice save commands for a long list of vectors, a few to a line."""
+    vectors = list(vectors)
+    return ["save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
+
+
 def supplies():
     return [
         "vsupply_a vdda_source 0 {vdd}",

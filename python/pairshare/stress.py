@@ -117,6 +117,11 @@ def mos_devices(text, cells=None):
     return devices
 
 
+def touched_nodes(devices):
+    """Every node other than ground that a terminal of one of the devices touches, sorted."""
+    return sorted({node for _, *terminals in devices for node in terminals if node not in GROUND})
+
+
 def node_voltage(vectors, node, length):
     if node in GROUND:
         return np.zeros(length)
