@@ -1,7 +1,8 @@
 // Raw 1.5-bit decisions of six stages and the 2-bit flash to an 8-bit code.
-// Every input is captured on the rising clk edge. Stage-B decisions (2, 4, 6) change about 1 ns
-// after that edge, so they are captured one cycle late on purpose; the deskew depths below
-// (3, 2, 2, 1, 1, 0 after capture) line every stage up with the flash.
+// Every input is captured on the rising clk edge. Stage-B decisions (2, 4, 6) change shortly
+// after that edge, so they are captured one cycle late on purpose, and the capture clock must
+// meet the hold window given in the Operation section of the FirstPairShare description; the
+// deskew depths below (3, 2, 2, 1, 1, 0 after capture) line every stage up with the flash.
 module correction (
     input  logic       clk,
     input  logic       rst_n,

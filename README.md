@@ -171,13 +171,29 @@ corner.
 | net amplify time, amp1 and amp2 to the next sampling edge | 43.7, 44.1 ns | 41.18, 41.64 ns | 45.1, 45.3 ns | at least 41 ns |
 
 The correction logic captures every raw decision on the rising clk edge. Stages 2, 4 and 6
-decide about 1 ns after that edge and are captured one cycle later, so stages 1 to 6 and the
-flash are delayed by 3, 2, 2, 1, 1, 0 and 0 cycles after capture. The code of a sample is
-registered 5 rising edges after the edge that precedes its sampling instant.
+decide shortly after that edge and are captured one cycle later, so stages 1 to 6 and the flash
+are delayed by 3, 2, 2, 1, 1, 0 and 0 cycles after capture. The converter bench checks that no
+raw decision moves in the 0.3 ns before or the 0.2 ns after the 50 % crossing of each rising
+edge at the clk pin (driven from 50 ohm with 0.5 ns edges) after its two warm-up cycles. In the
+clean-clone run at b56e17f its runs at tt and ss_cold passed that check; its run at ff_hot
+stopped before its end, so that corner is not checked yet (codes_corners in signoff/pending).
+The capture clock at the correction logic must therefore reach its flops less than 0.2 ns, minus
+their hold time, after the clk pin's edge. The code of a sample is registered 5 rising edges
+after the edge that precedes its sampling instant.
 
-Each OTA has a 6-bit offset trim from static pins (trim5 is the MSB, code 32 is near zero). A
-calibration of the system finds the codes at power-up. The comparator offsets are not trimmed
-and are absorbed by the redundancy.
+Each OTA has a 6-bit offset trim from static pins (trim5 is the MSB). Code 32 steers 32 unit
+currents to one folding node and 31 to the other, within half a step of the trim's own balance,
+so at code 32 each OTA keeps its own input offset untrimmed. The calibration at power-up must
+null each OTA's input offset. No pin carries a summing node. With vinp and vinn both at 0.6 V
+the output code shows the three offsets together, referred to the input: OTA 1 serves stages 1
+and 2, so by the stage gains of two (an analysis, not a run) its offset counts there about one
+and a half times (once through stage 1, half through stage 2), OTA 2's about 3/8 and OTA 3's
+about 3/32 of theirs. A calibration from the pins therefore trims OTA 1 first, on that code; how
+it would tell the smaller offsets of OTAs 2 and 3 apart is not worked out. No procedure that
+works from the pins has been built or run: the seeded mismatch runs of the converter and of the
+residue benches set each OTA's code by nulling that OTA's summing-node difference with a zero
+input, which a system cannot read. The comparator offsets are not trimmed and are absorbed by
+the redundancy.
 
 ## Ports of adc
 
