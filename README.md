@@ -30,8 +30,10 @@ Every figure below comes from the schematic (with estimated wire loads), not fro
 an extracted layout. gamma, residue, residue_drift, psrr and stress run on pair 1 inside its real
 surroundings (benches/pair_front.spice: phases, bias, ladder and the next stage's sampling
 network). Each figure comes from `signoff run signoff/adc.toml` in a clean clone (bash .ci/run)
-at commit b56e17f, with the gate-boosted mid-rail switches, the split-Cs DAC zero, the vcmi
-follower and the first cut's OTA. Rows marked unmet stand in signoff/pending with their reasons.
+at commit de2ecd8, with the gate-boosted mid-rail switches, the split-Cs DAC zero, the vcmi
+follower and the first cut's OTA; the clean-clone run at b56e17f printed the same figures for
+every row but the two phase-margin rows. Rows marked unmet stand in signoff/pending with their
+reasons.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
@@ -47,20 +49,15 @@ follower and the first cut's OTA. Rows marked unmet stand in signoff/pending wit
 | psrr, supply tone input referred, 2 samples (at most -50 dBFS) | -108.5, -89.1 | -88.5, -92.5 | -81.7, -82.3 | met |
 | start-up, 100 ns / 10 us ramp (at most 2 us) | 0.68 / 0 us | 0.44 / 0 us | 0.84 / 0 us | met |
 | vcmi within 1 mV, 100 ns / 10 us ramp (note of the startup bench) | 1.26 / 0.81 us | 1.11 / 0.80 us | 1.55 / 0.83 us | inside the 2 us |
-| phase margin, stage A / stage B amplifying (at least 60 deg) | 83.4, 76.0 deg | 86.2, 76.2 deg | 81.5, 76.4 deg | met (signoff sim after the CI run, with the bench's two later changes below) |
-| CM phase margin, stage A / stage B amplifying (at least 45 deg) | 86.9, 81.3 deg | 92.5, 91.7 deg | 87.6, 89.6 deg | met (likewise) |
+| phase margin, stage A / stage B amplifying (at least 60 deg) | 83.4, 76.0 deg | 86.2, 76.2 deg | 81.5, 76.4 deg | met |
+| CM phase margin, stage A / stage B amplifying (at least 45 deg) | 86.9, 81.3 deg | 92.5, 91.7 deg | 87.6, 89.6 deg | met |
 | phase budget: lead, shortest rst, rst to amplify, net amplify (0.2, 1.5 to 6, 0.2, 41 ns) | 0.63 ns, 3.35 ns, 0.55 ns, 43.8 ns | 0.96 ns, 4.64 ns, 0.78 ns, 41.18 ns | 0.48 ns, 2.71 ns, 0.44 ns, 45.1 ns | met (worst of each pair of edges) |
 
 gamma without rst comes from the rst_en_tied_low fault's reruns in the same CI run.
 
-The CI run read the phase margins with the stability bench as it stood at b56e17f: 66.6 and
-76.0 deg at tt, 64.5 and 76.2 deg at ss_cold and 81.4 deg at ff_hot, where stage B's figures
-were missing. That bench froze the CMFB servo at its printed level, which missed by 6.95 mV at
-ff_hot, and left the bootstrap gates unlifted, so stage A's flip-around switches barely
-conducted and stage A crossed over at 303 kHz at ss_cold. The bench now keeps the servo at a low
-gain in the ac runs and holds the stage-B sampling bootstrap's gates at their source plus
-0.8 vdd while stage A amplifies; the rows above come from `signoff sim signoff/adc.toml
-stability --corner CORNER` at each corner on the committed design.
+The stability bench keeps the CMFB servo at a low gain in the ac runs and holds the stage-B
+sampling bootstrap's gates at their source plus 0.8 vdd while stage A amplifies, a lift taken
+from the bootstraps' design and not read from a transient (stability_lift in signoff/pending).
 
 ### Crossings
 
@@ -93,34 +90,41 @@ StrongARM's own set and reset nodes, the sub-ADC's DAC-control logic was cut fro
 and the grid was shortened at tt and ff_hot, the converter took 3007 iterations and 40 s a cycle
 at tt (1361 MOS). The pair fixture took about 2580 iterations a cycle at tt with the pair
 decks' settings (trtol 7, then with KLU) before the latest changes, about 25 s a cycle; it now
-runs on the default sparse solver and has not been timed again. Earlier attempts that
+runs on the default sparse solver and has not been timed again. These per-cycle figures come
+from the machine of an earlier session; in the clean-clone run at de2ecd8, on a faster machine,
+a 70-cycle converter segment took 25.7 CPU-minutes at tt (about 22 s a cycle) and 29.0 at
+ss_cold (about 25 s), with 8 to 13 processes on the 8 cores. Earlier attempts that
 stopped with 'timestep too small' and were put back, and trtol 7 in the converter, are in
 doc/failures.rst. The cost stays on the pending list.
 
-A run's time below is its wall time inside the clean-clone CI run at commit b56e17f, where
-signoff runs eight at a time and the converter and gamma runs add processes for their segments,
-so a run's time there is above its time on an idle core.
+A run's times below come from the clean-clone CI run at commit de2ecd8 on this session's machine
+(8 cores): its CPU time is the sum over its ngspice processes, read from /proc every 10 s (so
+within 10 s a process), and its wall time is from the start of its first ngspice process to the
+end of its last. signoff runs eight runs at a time and the converter and gamma runs add a
+process for each segment, so 8 to 13 processes share the 8 cores and a run's time there is
+above its time on an idle core. The idle-core column comes from signoff sim on the machine of an
+earlier session, which was slower.
 
-| Bench | Runs in CI | Time of one run in CI | Time of one run on an idle core |
-|---|---|---|---|
-| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 77 to 85 min (the seeded runs after an 11-minute trim search; ff_hot stopped at 59 min) | about 45 min for 70 cycles, from the 4-cycle runs (38 to 42 s a cycle) |
-| gamma, three segments of 12 cycles in parallel | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 13 to 14 min (fault reruns under 6 min) | not timed |
-| residue | 4 samples at ss_cold | 15 to 16 min | 9.5 min for samples 1 and 2 of the previous design, by signoff sim with five runs on the 8 cores |
-| residue_drift | 4 samples at ss_cold | 10 to 13 min | 8.8 min for samples 1 and 2 of the previous design, likewise |
-| psrr, 20 residues | 2 samples at each corner | 17 to 22 min | about 11 min, estimated from 25 cycles at 2580 iterations |
-| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 8 min | 7.6 min at tt for the previous design, by signoff sim with five runs on the 8 cores |
-| stability | tt, ss_cold, ff_hot | 2 min | 1.1 min at tt, by signoff sim |
-| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 2 min | 0.9 min at tt, by signoff sim |
-| phase_gen | tt, ss_cold, ff_hot | under 1 min | 0.35 min at tt, by signoff sim |
+| Bench | Runs in CI | CPU time of one run | Wall time of one run in CI | Time of one run on an idle core |
+|---|---|---|---|---|
+| converter, two segments of 70 cycles in parallel, trim search in the seeded runs | tt, 2 tt samples, ss_cold, ff_hot | 51.3 min (tt), 54.2 and 55.7 (samples, trim search 2.5 and 2.8 of it), 58.0 (ss_cold), 23.2 (ff_hot, segment 0 stopped) | 40.5 to 45.4 min (the seeded runs after a 5.5-minute trim search); ff_hot 31 min, segment 0 stopped at 8 min | about 45 min for 70 cycles, from the 4-cycle runs (38 to 42 s a cycle) |
+| gamma, three segments of 12 cycles in parallel | tt, ss_cold, ff_hot, and again for the rst_en_tied_low fault | 8.1 to 8.8 min (fault reruns 2.4 to 6.3) | 5.9 to 6.2 min (fault reruns 1.9 to 2.4) | not timed |
+| residue | 4 samples at ss_cold | 4.6 to 5.0 min | 7.0 to 7.7 min | 9.5 min for samples 1 and 2 of the previous design, by signoff sim with five runs on the 8 cores |
+| residue_drift | 4 samples at ss_cold | 4.4 to 4.8 min | 5.7 to 7.6 min | 8.8 min for samples 1 and 2 of the previous design, likewise |
+| psrr, 20 residues | 2 samples at each corner | 5.8 to 8.1 min | 8.6 to 12.2 min | about 11 min, estimated from 25 cycles at 2580 iterations |
+| stress, 100 ns ramp and 16 overranged cycles | tt, ss_cold, ff_hot | 3.5 to 3.7 min | 3.9 to 4.3 min | 7.6 min at tt for the previous design, by signoff sim with five runs on the 8 cores |
+| stability | tt, ss_cold, ff_hot | 0.5 to 0.7 min | 0.7 to 0.8 min | 1.1 min at tt, by signoff sim |
+| startup | tt, ss_cold, ff_hot, and again for the startup_branch_removed fault | 0.4 to 0.7 min | 0.7 to 1.0 min | 0.9 min at tt, by signoff sim |
+| phase_gen | tt, ss_cold, ff_hot | under 0.3 min | under 0.3 min | 0.35 min at tt, by signoff sim |
 
-The whole clean-clone run of bash .ci/run took 94 minutes of wall time on this machine (8 cores)
-at commit b56e17f, of which the spec rows took 88 minutes and the fault reruns 6, against the
-90 minutes of the CI budget; nothing else ran on the machine. signoff run ended with SIGNOFF FAIL,
-because three items that the run newly showed (phase_margin and cm_phase_margin not measured at
-ff_hot, and the new terminal_voltage_converter row) were not yet on the pending list; they stand
-there now with that run's figures. Of the two planted faults, startup_branch_removed is caught.
-rst_en_tied_low stands pending, because gamma already fails at ss_cold and ff_hot without it, so
-signoff cannot count it as caught.
+The whole clean-clone run of bash .ci/run at commit de2ecd8 took 48.7 minutes of wall time and
+379 CPU-minutes on this session's machine (8 cores), with nothing else running but a 10-second
+poll of /proc: the spec rows took 46.2 minutes and the fault reruns 2.4. make check exited 0 and
+signoff run ended with SIGNOFF OPEN (every miss on the pending list). The same circuits took 94
+minutes in the clean-clone run at b56e17f on the slower machine of an earlier session. The
+specification aims CI at 30 minutes; the converter runs set the spec phase. Of the two planted
+faults, startup_branch_removed is caught. rst_en_tied_low stands pending, because gamma already
+fails at ss_cold and ff_hot without it, so signoff cannot count it as caught.
 
 ## Operation
 
@@ -175,11 +179,11 @@ decide shortly after that edge and are captured one cycle later, so stages 1 to 
 are delayed by 3, 2, 2, 1, 1, 0 and 0 cycles after capture. The converter bench checks that no
 raw decision moves in the 0.3 ns before or the 0.2 ns after the 50 % crossing of each rising
 edge at the clk pin (driven from 50 ohm with 0.5 ns edges) after its two warm-up cycles. In the
-clean-clone run at b56e17f its runs at tt and ss_cold passed that check; its run at ff_hot
-stopped before its end, so that corner is not checked yet (codes_corners in signoff/pending).
-The capture clock at the correction logic must therefore reach its flops less than 0.2 ns, minus
-their hold time, after the clk pin's edge. The code of a sample is registered 5 rising edges
-after the edge that precedes its sampling instant.
+clean-clone runs at b56e17f and de2ecd8 its runs at tt and ss_cold passed that check; its run at
+ff_hot stopped before its end, so that corner is not checked yet (codes_corners in
+signoff/pending). The capture clock at the correction logic must therefore reach its flops less
+than 0.2 ns, minus their hold time, after the clk pin's edge. The code of a sample is registered
+5 rising edges after the edge that precedes its sampling instant.
 
 Each OTA has a 6-bit offset trim from static pins (trim5 is the MSB). Code 32 steers 32 unit
 currents to one folding node and 31 to the other, within half a step of the trim's own balance,
